@@ -1,0 +1,55 @@
+# sievetrimref: build and test.
+#   make        netlists of the six leaves, the SAR's cosim library, and the whole circuit at tt
+#   make test   signoff on every configuration in signoff/, then the pending list
+SHELL := /bin/bash
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CELLS := bgr_core ota trim_dac startup cal_switches out_filter
+NETLISTS := $(CELLS:%=build/%.spice)
+COSIM := build/cosim/sar_cosim.so build/cosim/sar_cosim_force.so
+
+.PHONY: all netlists cosim tt test clean
+all: netlists cosim tt
+
+netlists: $(NETLISTS)
+
+# xschem exits 1 with no netlist when HOME has no .xschem, and cuts hierarchical netlists when many
+# start in one second unless undo is kept in memory (tool notes); each leaf is flat, one at a time.
+build/%.spice: cells/%.sch cells/%.sym | build
+	@mkdir -p $${HOME:-/tmp}/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build $<
+	@grep -q '^\.subckt $* ' $@ || { echo "error: $@ has no .subckt $*"; rm -f $@; exit 1; }
+
+build:
+	mkdir -p build
+
+cosim: $(COSIM)
+
+# Verilator through ngspice's vlnggen, which names the library after the first .v file it is given
+# (the wrapper); the library's path stays lower-case (tool notes).
+build/cosim/%.so: bench/cosim/%.v rtl/sar_ctrl.sv
+	rm -rf build/cosim/$*_obj_dir && mkdir -p build/cosim
+	cd build/cosim && ngspice vlnggen ../../$< ../../rtl/sar_ctrl.sv > $*.vlnggen.log 2>&1 || { tail -30 $*.vlnggen.log; exit 1; }
+	test -f $@
+
+# The whole circuit at the typical corner, the startup bench alone.
+tt: netlists cosim
+	signoff sim signoff/sievetrimref.toml startup --corner tt
+
+# Every configuration in signoff/ (the included *.limits.toml are parts of one), whole; then the
+# pending list. Only SIGNOFF PASS is signed off; OPEN passes CI with its items listed in
+# signoff/pending; FAIL or ERROR fails.
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+test: netlists cosim
+	@status=0; for cfg in $(CONFIGS); do \
+	  name=$$(basename $$cfg .toml); echo "== signoff run $$cfg"; \
+	  signoff run $$cfg 2>&1 | tee build/signoff-$$name.log; \
+	  last=$$(tail -n 1 build/signoff-$$name.log); \
+	  case "$$last" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) echo "error: $$cfg ended with: $$last"; status=1;; esac; \
+	  echo "== each bench's time in this run (review R10)"; python3 tools/bench_times.py build/signoff/$$name || status=1; \
+	done; \
+	echo "== signoff/pending (every figure not yet met, every part not yet built)"; cat signoff/pending; \
+	exit $$status
+
+clean:
+	rm -rf build spec

@@ -1,0 +1,131 @@
+#!/usr/bin/env python3
+"""sievetrimref tempco: box-method temperature coefficient with the code found at 27 C held.
+
+Bench "tempco" (architecture.md, "Benches and the rows they feed"), a command bench run once a corner:
+  1. calibration at 27 C on the transistors with the SAR in the loop (the calmc stimulus: supply up
+     within 1 us, RST_N at 2 us), at the corner's process and supply; the code is read back;
+  2. the code held in run mode (bench/run_mode.inc), VREF from -40 to 85 C in 5 C steps, and at 27 C;
+     tc_ppm = (max - min) / VREF(27 C) / 125 C * 1e6.
+It includes $SIGNOFF_HEADER (models, corner, supply) and $SIGNOFF_NETLIST (the leaves) in its own decks,
+works in $SIGNOFF_DIR, prints `name = value` lines only for its figures, and exits non-zero when a
+simulation fails or a figure can't be read.
+"""
+import os
+import re
+import subprocess
+import sys
+
+ROOT = os.getcwd()
+HEADER = os.environ["SIGNOFF_HEADER"]
+NETLIST = os.environ["SIGNOFF_NETLIST"]
+RUN = os.environ["SIGNOFF_DIR"]
+SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset numdgt=10\n"
+
+
+def header_at(temp_line):
+    """The corner's header with its .temp replaced."""
+    lines = [l for l in open(HEADER).read().splitlines() if not l.lower().startswith(".temp")]
+    return "\n".join(lines + [temp_line])
+
+
+def run(name, text):
+    deck = os.path.join(RUN, name + ".sp")
+    with open(deck, "w") as f:
+        f.write(text)
+    log = os.path.join(RUN, name + ".log")
+    with open(log, "w") as out:
+        rc = subprocess.call(["ngspice", "-b", deck], cwd=RUN, stdout=out, stderr=subprocess.STDOUT)
+    text = open(log).read()
+    if rc != 0 or re.search(r"^(Error|.*fatal)", text, re.M | re.I):
+        sys.stderr.write(f"error: ngspice failed on {deck} (exit {rc}); see {log}\n")
+        sys.exit(1)
+    return text
+
+
+def figure(log, name):
+    m = re.findall(rf"^{name} = (\S+)", log, re.M)
+    if not m:
+        sys.stderr.write(f"error: no '{name} = ' line in the log\n")
+        sys.exit(1)
+    return float(m[-1])
+
+
+def main():
+    with open(os.path.join(RUN, ".spiceinit"), "w") as f:
+        f.write(SPICEINIT)
+    cal = f"""sievetrimref tempco, step 1: calibration at 27 C
+{header_at('.temp 27')}
+.include {NETLIST}
+.include {ROOT}/spice/sievetrimref_analog.spice
+.include {ROOT}/spice/sievetrimref.spice
+.model sar_ctrl_cosim d_cosim simulation="{ROOT}/build/cosim/sar_cosim.so" delay=0.1n
+VDDA vdda 0 PWL(0 0 1u {{vdd}})
+VRST rst_n 0 PWL(0 0 2u 0 2.01u {{vdd}})
+VCLK clk 0 PULSE(0 {{vdd}} 0.5u 2n 2n 498n 1u)
+xdut vdda 0 vref clk rst_n ready t5 t4 t3 t2 t1 t0 sievetrimref
+CLOAD vref 0 2p
+.csparam c_vdd={{vdd}}
+.control
+save v(ready) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0)
+tran 20n 145u 0 50n
+let vh = $&c_vdd/2
+meas tran t_rdy when v(ready)=$&vh rise=1
+let t_end = t_rdy + 5u
+meas tran b5 find v(t5) at=$&t_end
+meas tran b4 find v(t4) at=$&t_end
+meas tran b3 find v(t3) at=$&t_end
+meas tran b2 find v(t2) at=$&t_end
+meas tran b1 find v(t1) at=$&t_end
+meas tran b0 find v(t0) at=$&t_end
+let code = 32*(b5 gt vh) + 16*(b4 gt vh) + 8*(b3 gt vh) + 4*(b2 gt vh) + 2*(b1 gt vh) + (b0 gt vh)
+echo "code = $&code"
+.endc
+.end
+"""
+    code = int(round(figure(run("calibrate", cal), "code")))
+    sweep = f"""sievetrimref tempco, step 2: code {code} held, -40 to 85 C
+{header_at('.temp 27')}
+.include {NETLIST}
+.include {ROOT}/spice/sievetrimref_analog.spice
+.include {ROOT}/bench/run_mode.inc
+VDDA vdda 0 {{vdd}}
+xdut vdda vref run_mode code={code}
+CLOAD vref 0 2p
+.control
+op
+let icore = i(v.xdut.xana.vprobe_core)
+echo "icore27 = $&icore"
+let dvref = abs(v(vref) - v(xdut.xana.vref_core))
+echo "dvref27 = $&dvref"
+let v27 = v(vref)
+echo "v27 = $&v27"
+dc temp -40 85 5
+let vr = v(vref)
+let vmax = vecmax(vr)
+let vmin = vecmin(vr)
+echo "vmax = $&vmax"
+echo "vmin = $&vmin"
+let dv = abs(v(vref) - v(xdut.xana.vref_core))
+let dvmax = vecmax(dv)
+echo "dvmax = $&dvmax"
+let ic = i(v.xdut.xana.vprobe_core)
+let icmin = vecmin(ic)
+echo "icmin = $&icmin"
+.endc
+.end
+"""
+    log = run("sweep", sweep)
+    if figure(log, "icore27") < 1e-6 or figure(log, "icmin") < 0.5e-6:
+        sys.stderr.write("error: the core fell into its zero-current state in the sweep\n")
+        sys.exit(1)
+    if figure(log, "dvref27") > 1e-3 or figure(log, "dvmax") > 1e-3:
+        sys.stderr.write("error: VREF and VREF_CORE differ by more than 1 mV at DC: a false operating point\n")
+        sys.exit(1)
+    v27, vmax, vmin = figure(log, "v27"), figure(log, "vmax"), figure(log, "vmin")
+    print(f"tc_ppm = {(vmax - vmin) / v27 / 125 * 1e6:.4g}")
+    print(f"code = {code}")
+    print(f"vref27 = {v27:.6g}")
+
+
+if __name__ == "__main__":
+    main()

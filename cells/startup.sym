@@ -1,0 +1,21 @@
+v {xschem version=3.4.4 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+P 4 5 -80 -20 80 -20 80 40 -80 40 -80 -20 {}
+T {@symname} -40 45 0 0 0.25 0.25 {}
+T {@name} -40 -40 0 0 0.25 0.25 {}
+B 5 -102.5 -2.5 -97.5 2.5 {name=VDDA dir=inout}
+L 7 -100 0 -80 0 {}
+T {VDDA} -75 -6 0 0 0.2 0.2 {}
+B 5 -102.5 17.5 -97.5 22.5 {name=VSSA dir=inout}
+L 7 -100 20 -80 20 {}
+T {VSSA} -75 14 0 0 0.2 0.2 {}
+B 5 97.5 -2.5 102.5 2.5 {name=PG dir=inout}
+L 7 80 0 100 0 {}
+T {PG} 75 -6 0 1 0.2 0.2 {}

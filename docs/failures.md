@@ -1,0 +1,118 @@
+# Design failures
+
+Each failure met while building sievetrimref, with its cause and its fix, a few lines each. Figures are
+from the block or whole-circuit runs named beside them (`signoff sim signoff/sievetrimref.toml BENCH
+--corner C`, or a scratch deck where it says so); none is a sign-off figure.
+
+## Interface
+
+**PG sits 1.05-1.28 V below VDDA, not 0.6-0.75 V.** The first plan took a typical PMOS threshold; the
+kit's pfet_01v8 at L = 8-16 um has |Vtp| near 1.05 V, so the PG-family unit (W4/L16, 0.31 uA) needs a
+gate drive of 1.15 V at tt, 1.27 V at ss_cold, 1.05 V at ff_hot: PG is 0.35 V at ss_cold, 0.59 V at tt,
+0.82 V at ff_hot (core_ideal bench). Fix: the HOLD switch was sized for that level (an NMOS half
+carries it), the OTA's output stage swings to 0.3 V, and M3 keeps its headroom without a cascode.
+
+**The PG unit moved from W4/L8 to W4/L16; the copies did not at first.** The core's mirror needed L16
+for matching (below), while the OTA's and the DAC's PG copies stayed at L8 and carried twice their
+current: iq read 20 uA at tt in the first whole-circuit run (startup bench). Fix: every PG copy is the
+W4/L16 unit; iq 13.9 uA.
+
+## bgr_core and startup
+
+**Mirror mismatch.** Eight W4/L8 units a branch gave 0.70% M1:M2 sigma and 4.8 mV of VREF_CORE sigma
+(30 seeds, ideal clamp, scratch), which alone breaks the 4.0 mV budget. Cause: VT mismatch at
+gm/Id near 12. Fix: W4/L16 units (0.39%, 2.9 mV).
+
+**Drain replicas tracked R2 poorly.** The replica resistors that put M1 and M2's drains at VREF_CORE's
+level were W0.35 res_high_po: the kit's narrow-width term moved them about 2.5% against R2 over
+corners, and I3/I1 moved 0.13%/V at ff_hot. Fix: W0.69 units (0.024%/V).
+
+**False hand-over on a slow ramp.** On the 200 us ramp the injector let go at VDDA 0.94 V with 43 nA in
+the core: the sense comparator's reference side (a diode and large gates, about 0.8 pF) lagged. Fix:
+MA and MB at W2/L0.5.
+
+**Start-up sense over budget.** 0.509 uA at ff_hot against 0.5 uA. Fix: a narrower PG copy (W1.2/L16)
+and a larger degeneration (2 x 145 kOhm); 0.473 uA.
+
+**Kit trap.** pfet_01v8 narrower than 0.55 um at L = 8-20 um stops ngspice with "Fatal: Pclm" at ss,
+-40 C, and no pfet bin is longer than 20.2 um. Fix: wider devices, L at most 16.
+
+## ota and trim_dac
+
+**Gain.** A plain two-stage OTA gave 79.9-81.8 dB (pair and second-stage output conductance). Fix: a
+cascode on the second stage's NMOS, 91-94 dB (ota_ol bench).
+
+**Slow comparator.** EQ shorting the first-stage output to its diode node left each trial a few mV
+from the second stage's trip point, which moves with corner: 2.6-5.0 us to resolve half an LSB against
+W = 3 us (comparator bench). Fix: EQ ties the first-stage output to OUT, diode-connecting the second
+stage, so each trial starts at its own trip point: 0.86-1.16 us.
+
+**Memory through the well.** With the input pair's body at its source (TAIL), a railed trial left
+charge on the tail through the well's capacitance: 1.6-3.9 us to resolve. Fix: body at VDDA; the
+lost tail headroom came back with the pair at L = 1 um (same area) and wider bias units.
+
+**Bias coupling.** One bias node for the tail and the second-stage load let OUT's swing couple
+through the load's gate-drain capacitance into the tail: a wrong-way swing and ringing, 2.5 us at
+ss_cold. Fix: a separate bias node (PB2) for the second-stage load.
+
+**Slow DAC bias.** A two-step divider fed 19 nA into 76 gates and took 170-210 us to settle after
+power-up. Fix: one L = 4 diode fed by the whole 0.31 uA PG copy; 4 us.
+
+**Trim step moves with the supply.** Line regulation read 7.9-9.1 mV/V at codes 0 and 63 (linereg
+bench, tt, -40 and 85 C) against 0.77 at mid code. Cause: the trim's input-referred step is the DAC
+unit current over gm1, and over 1.98 to 1.62 V the tail unit (pfet W16/L2, VDS moving 1:1 with the
+supply) fell 3.1%, the NMOS mirror feeding the tail's bias fell 2%, while the DAC's reference rose
+0.9%. Attempts (figures at tt, -40 C, codes 0 / 63 unless named): tail and its diode at W64/L8, worse
+(11.8 mV/V at code 0: the tail's VDS sits nearer its knee); the NMOS bias mirror at L16, 6.4; that plus
+a tail cascode, 5.4 (the tail's diode still fell 0.9% through the NMOS mirror); the pair's body at
+TAIL, 5.8 / 6.9 (gm1's slope factor had followed VDDA - TAIL with the body at VDDA); cascodes biased
+from the second stage's cascode node, 0.30 / 0.42, dropped because that node is fed from the second
+stage's own bias and left a zero-current state; cascodes on the NMOS mirror (gate from a PG unit of
+its own) and on the tail and its diode, body at TAIL: line regulation 1.3 mV/V at most at tt and 3.3 at
+ff_hot, but the comparator took 5.4 us at tt (the EQ step on TRIMP reached TRIMN through the
+drain-to-well junctions sitting on TAIL); the same with the body back at VDDA: 3.4 / 3.9, 6.4 at ff_hot,
+85 C. Fix: both cascodes, and the pair's body on a node (NW) that an lvt follower of INN holds
+0.16-0.21 V above TAIL, with a fifth tail unit to keep the LSB at ff_hot under 0.25 mV: I_unit/I_tail
+moves 0.07% over the sweep, and the end codes read 2.35 mV/V at most (ff_hot, 85 C, code 0, where
+the rest is the core's M1 at 97 mV above Vdsat with VREF_CORE at 1.29 V).
+
+## cal_switches and out_filter
+
+**Leaky HOLD switch.** An lvt PMOS half leaked 1.2 uA into PG at ff_hot when off with OTA_OUT at VDDA
+(no off margin with gate and source equal). Fix: regular devices sized for PG's real level.
+
+**Leaky off PMOS.** pfet_01v8 at L = 0.15 um leaks 57 nA/um off at ff_hot; the cell read 23 nA outside
+CMP. Fix: L = 0.35 um on every PMOS that is off in run mode; 0.13 nA (switches bench).
+
+**Filter pole at ff_hot.** Four 53 x 53 um MIM units gave 531 Hz at ff_hot (res and cap low) against
+the 500 Hz budget. Fix: 58 x 58 um units, 27 pF, 443 Hz.
+
+## Whole circuit
+
+**Release kick.** At the release, OUT came from a comparator rail to PG and Cc's floating plate met
+it: PG moved 6.9 mV at tt, 42.7 mV with the code forced to 63 and 14 mV at a mid-search reset (startup,
+kick and rst_mid benches). Fix: one cycle of EQ before the release (state EQREL in rtl/sar_ctrl.sv),
+so OUT sits at its trip point, near PG, and Cc's plate near its run-mode level; then HOLD, CMP and EQ
+fall on one edge: 0.7 mV at tt, 0.9-1.1 mV at codes 0 and 63.
+
+**Calibration during the supply's ramp.** On the startup bench's 200 us ramp the power-on reset rises
+at 1.55 V and the supply goes on rising for up to 43 us (ff_hot). With a 20-cycle first settle the
+hold and the search ran during the ramp: the loop's input error was 3 mV while the supply rose, the
+held state drifted (VB - VA 2.7 mV at the release) and the release moved PG by 9.2 mV at tt. Fix: a
+first settle of 50 cycles, which waits out the ramp and 5 us of PG's settling at every corner.
+
+**VREF left VREF_CORE too early.** With 25 cycles of second settle, VREF_CORE had not finished
+following the trim's step (tau about 6.4 us through R2 into Cf) when the bypass opened: VREF sat up to
+0.36 mV from VREF_CORE, 16 of 30 calmc samples above 0.1 mV. Fix: 40 cycles of second settle.
+
+**False operating point.** A DC sweep that started cold at 1.62 V, -40 C, code 0 landed on a solution
+with VREF_CORE at -1.37 V and VREF at 3.16 V, across res_xhigh_po (the tool notes' trap): line
+regulation read 5242 mV/V. Fix in the benches: linereg sweeps down from 1.98 V in 40 mV steps, each
+point starting from the last, and every DC and AC bench stops with an error when VREF and VREF_CORE
+differ by more than 1 mV at DC.
+
+**Bench bugs.** In ngspice's control language `>` inside `let` is a redirection, not a comparison (a
+deck wrote files named after numbers and read wrong codes); the decks use `gt`, `lt`, `le`. `$&name` reads
+a vector, not a .param: the decks pass parameters with .csparam. Hand-over read at the injector's first
+fall through 10 nA caught a spike at time zero at ff_hot (0.13 of nominal); at its last fall it caught the
+switching edges' spikes; it is now the last fall before HOLD rises.
