@@ -1,13 +1,13 @@
 sievetrimref noise: integrated output noise at VREF from 1 kHz to 1 MHz, run mode, mid code
 * Bench "noise" (architecture.md; review R8). KLU breaks .noise, so the deck uses the sparse solver.
 * ngspice gives res_xhigh_po no noise (its body is a voltage-dependent behavioural resistor) and no
-* temperature coefficient, so Rf's 4kTR is added here by hand: a side copy of out_filter gives Rf (1 mV
+* temperature coefficient, so Rf's 4kTR is added here explicitly: a side copy of out_filter gives Rf (1 mV
 * across it) and the pole (2 pF load, as at VREF); the card's body coefficients (models_resistors.spice,
 * res_xhigh_po: tc1 = -1.47e-3 - 5e-7 rs with rs = 2000 ohm/sq, tc2 = 2.7e-6, tnom = 25) put both at
 * the run's temperature; Rf's noise at VREF is 4kTR low-passed by that pole:
 *   vn_rf^2 = 4 k T Rf fp (atan(1 MHz/fp) - atan(1 kHz/fp))
 *   vn_sim_uvrms  what ngspice integrates (every device but Rf)
-*   vn_rf_uvrms   Rf's share, by hand;  vn_uvrms = sqrt(vn_sim^2 + vn_rf^2), the row's figure
+*   vn_rf_uvrms   Rf's share, computed here;  vn_uvrms = sqrt(vn_sim^2 + vn_rf^2), the row's figure
 *   rf_mohm, fp_hz Rf and the filter pole at this corner and temperature (card coefficients applied)
 * bench/noise_post.py reads the per-device integrals the deck writes and prints flicker_pct (the share
 * of the output noise power that is 1/f noise) and pnp_flicker_pct (the PNPs' share of it).

@@ -6,7 +6,7 @@ S {}
 E {}
 T {out_filter: VREF = IN low-passed by Rf (res_xhigh_po, 4 legs, 16 MOhm) and Cf (cap_mim_m3_1, 4 units, 27 pF): pole 340 Hz at tt;
 a TG bypass across Rf while BYP = 1, with half-size dummies at OUT. ngspice gives res_xhigh_po no tempco and no noise:
-Rf 4kTR is added by hand in the noise bench.} -200 -160 0 0 0.3 0.3 {}
+Rf's 4kTR is added explicitly in the noise bench.} -200 -160 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -200 0 0 0 {name=p0 lab=VDDA}
 C {devices/iopin.sym} -200 20 0 0 {name=p1 lab=VSSA}
 C {devices/iopin.sym} -200 40 0 0 {name=p2 lab=IN}
