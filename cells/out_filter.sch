@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {out_filter: VREF = IN low-passed by Rf (res_xhigh_po, 4 legs, 16 MOhm) and Cf (cap_mim_m3_1, 4 units, 27 pF): pole 340 Hz at tt;
+T {out_filter: VREF = IN low-passed by Rf (res_xhigh_po, 4 legs, 16 MOhm) and Cf (cap_mim_m3_1, 4 units, 27 pF): pole 344 Hz at tt (noise bench, CI run of 7602888);
 a TG bypass across Rf while BYP = 1, with half-size dummies at OUT. ngspice gives res_xhigh_po no tempco and no noise:
 Rf's 4kTR is added explicitly in the noise bench.} -200 -160 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -200 0 0 0 {name=p0 lab=VDDA}
@@ -71,7 +71,7 @@ T {R4: 0.35x542 um, 4.0 MOhm: Rf leg 4} 400 100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 360 240 0 0 {name=C1 spiceprefix=X model=cap_mim_m3_1 W=58 L=58 MF=1}
 C {devices/lab_pin.sym} 360 210 0 0 {name=l10_c0 lab=OUT}
 C {devices/lab_pin.sym} 360 270 0 0 {name=l10_c1 lab=VSSA}
-T {C1: 58x58 um, 6.8 pF: one of four units of Cf = 27 pF (24 pF at cap low), so the pole stays under 500 Hz at ff_hot (res and cap low: 443 Hz; 53x53 units gave 531 Hz); bottom plate on VSSA} 400 220 0 0 0.2 0.2 {}
+T {C1: 58x58 um, 6.8 pF: one of four units of Cf = 27 pF (24 pF at cap low), pole at ff_hot (res and cap low) 451 Hz as ngspice has it, 523 Hz with the card's Rf tempco at 85 C (noise bench, CI run of 7602888): over the 500 Hz budget; 53x53 units gave 531 Hz without the tempco; bottom plate on VSSA} 400 220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 360 360 0 0 {name=C2 spiceprefix=X model=cap_mim_m3_1 W=58 L=58 MF=1}
 C {devices/lab_pin.sym} 360 330 0 0 {name=l11_c0 lab=OUT}
 C {devices/lab_pin.sym} 360 390 0 0 {name=l11_c1 lab=VSSA}

@@ -1,7 +1,7 @@
 * sievetrimref_analog: the six leaves of sievetrimref wired, written as SPICE, not netlisted (architecture.md, "Block diagram").
 * Ports: supply, the filtered output, and the logic's controls (all at 0/VDDA) and its comparator input.
 *   HOLD   1 opens the OTA_OUT-PG switch (Chold keeps PG)      CMP, CMPB  compare mode and its complement
-*   EQ     1 shorts the OTA's first-stage output to its diode   BYP        1 bypasses the filter resistor
+*   EQ     1 ties the OTA's first-stage output to OUT          BYP        1 bypasses the filter resistor
 *   D0-D5  trim code (D5 the MSB)                               CMP_OUT    sense inverter output to the SAR
 * Wire loads are estimates (C_W*, marked) until a block is drawn; a drawn block's layout brings its own.
 * The VPROBE_* sources are 0 V ammeters of the upper level (no device): the supply split per block, the

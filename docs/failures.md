@@ -85,7 +85,11 @@ the rest is the core's M1 at 97 mV above Vdsat with VREF_CORE at 1.29 V).
 CMP. Fix: L = 0.35 um on every PMOS that is off in run mode; 0.13 nA (switches bench).
 
 **Filter pole at ff_hot.** Four 53 x 53 um MIM units gave 531 Hz at ff_hot (res and cap low) against
-the 500 Hz budget. Fix: 58 x 58 um units, 27 pF, 443 Hz.
+the 500 Hz budget (scratch deck, ngspice's Rf). Attempted fix: 58 x 58 um units, 27 pF: 451 Hz as
+ngspice has it, but 523 Hz once the card's temperature coefficient, which ngspice drops, puts Rf at
+85 C (noise bench's fp_hz, CI run of 7602888). Still over the budget, which is a design target, not a
+row: PSRR at 1 MHz reads 59.8 dB at ff_hot against 35 dB (without Rf's tempco). Open: a larger Cf or Rf
+costs settling time of VREF_CORE into Cf during calibration.
 
 ## Whole circuit
 

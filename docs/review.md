@@ -3,7 +3,8 @@
 The design review of the first plan (design-review.md of the shared specification, findings R1 to
 R13) and the test or run in the project that answers each, with its status today. Rows named here are
 [[spec]] rows of signoff/sievetrimref.toml; "reported" rows are stretch rows, printed and bounding
-nothing. Figures are from the CI run of commit 7602888 (`bash .ci/run` in a fresh clone, 2026-12-25) (spec/table.md and spec/values.csv of that run); tt, ss_cold and
+nothing. Figures are from spec/table.md and spec/values.csv of the CI run of commit 7602888 (`bash .ci/run` in a fresh
+clone, 2026-12-25); tt, ss_cold and
 ff_hot are the locked corners. The cases of the second review are in doc/design_review.rst.
 
 | # | Finding | Test or run | Status today |
