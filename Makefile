@@ -1,5 +1,6 @@
 # sievetrimref: build and test.
-#   make        netlists of the six leaves, the SAR's cosim library, and the whole circuit at tt
+#   make        netlists of the six leaves, the SAR's cosim library, the drawn cells' GDS, and the
+#               whole circuit at tt
 #   make test   signoff on every configuration in signoff/, then the pending list
 SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
@@ -7,9 +8,12 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := bgr_core ota trim_dac startup cal_switches out_filter
 NETLISTS := $(CELLS:%=build/%.spice)
 COSIM := build/cosim/sar_cosim.so build/cosim/sar_cosim_force.so
+DRAWN := bgr_core ota trim_dac
+LAYOUTS := $(DRAWN:%=build/layout/%.gds)
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlists cosim tt test clean
-all: netlists cosim tt
+.PHONY: all netlists cosim layouts tt test clean
+all: netlists cosim layouts tt
 
 netlists: $(NETLISTS)
 
@@ -24,6 +28,18 @@ build:
 	mkdir -p build
 
 cosim: $(COSIM)
+
+layouts: $(LAYOUTS)
+
+# The drawn cells: each layout/NAME.tcl runs in Magic's batch mode inside build/layout/ and writes
+# NAME.gds there (GDS only: nothing is written under PDK_ROOT). A Tcl error ends Magic's batch quietly,
+# so the log is searched for errors and the GDS must exist (tool notes).
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	rm -f build/layout/$*.gds build/layout/$*.mag
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl < /dev/null > $*.magic.log 2>&1 || { tail -30 $*.magic.log; exit 1; }
+	@if grep -n -i '^error\|Error while\|invalid command\|can.t read' build/layout/$*.magic.log; then echo "error: layout/$*.tcl failed (build/layout/$*.magic.log)"; rm -f $@; exit 1; fi
+	@test -s $@ || { echo "error: layout/$*.tcl wrote no $@"; exit 1; }
 
 # Verilator through ngspice's vlnggen, which names the library after the first .v file it is given
 # (the wrapper); the library's path stays lower-case (tool notes).
@@ -40,7 +56,7 @@ tt: netlists cosim
 # pending list. Only SIGNOFF PASS is signed off; OPEN passes CI with its items listed in
 # signoff/pending; FAIL or ERROR fails.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-test: netlists cosim
+test: netlists cosim layouts
 	@status=0; for cfg in $(CONFIGS); do \
 	  name=$$(basename $$cfg .toml); echo "== signoff run $$cfg"; \
 	  signoff run $$cfg 2>&1 | tee build/signoff-$$name.log; \

@@ -1,13 +1,18 @@
-comparator: OTA and trim DAC in CMP mode, resolve time of half an LSB after full scale of the other sign
+comparator: OTA and trim DAC in CMP mode decided through cal_switches' sense inverter, both directions
 * OTA in CMP mode (CMP = VDDA, CMPB = 0: Cc out), INN = VA, INP = VA + vd. vd centres the trip point
 * between codes 31 and 32: an ideal DC servo finds the input at which OUT = VDDA/2 at code 32 and at
 * code 31 (Cc out, EQ low), and vd is their mean, so code 32 leaves +half an LSB and code 31 -half an
 * LSB (vd itself is the OTA's systematic offset in CMP mode, with the DAC's half step).
-* Transient, 1 MHz cycles: code 0 (OUT low) for 3 us; code 32 set with EQ for one cycle (3-4 us); OUT
-* must cross VDDA/2 upward. Then code 63 (OUT high) for 3 us; code 31 with EQ (13-14 us); OUT must
-* cross downward. resolve_us = time after EQ falls until OUT is on the right side of VDDA/2 for good,
-* the worse of the two directions; an unresolved direction reads as the whole 6 us window. OUT drives
-* a kit-device sense inverter only.
+* OUT drives cal_switches as in the circuit (HOLD = CMP = VDDA: the HOLD switch open, the sense inverter
+* on); the decision is read where the SAR reads it, on CMP_OUT (review R17): CMP_OUT = 1 while OUT is
+* below the inverter's threshold, and the SAR keeps a trial bit on 1.
+* Transient, 1 MHz cycles, as the SAR's search runs them: code 0 (OUT low) for 3 us; code 32 set with
+* EQ for one cycle (3-4 us), then W = 3 cycles of wait; CMP_OUT must be 0 at the W-th clock edge (7 us).
+* Then code 63 (OUT high) for 3 us; code 31 with EQ (13-14 us); CMP_OUT must be 1 at 17 us.
+*   resolve_up_us, resolve_dn_us  time after EQ falls until CMP_OUT is right for good (within the 6 us
+*                  window; a direction never right reads as the whole window); resolve_us the worse
+*   decided_ok     1 when CMP_OUT is right at the W-th edge in both directions, else 0
+*   lsb_cmp_mv, vos_cmp_mv  the DAC's step and the OTA's systematic offset at the input, in CMP mode
 
 vdda vdda 0 {vdd}
 
@@ -52,10 +57,12 @@ vsctl sctl 0 dc 1 pwl(0 1 1n 0)
 .model swccf sw vt=0.5 vh=0.1 ron=1k roff=1e16
 vccf ccfset 0 0
 
-* bench sense inverter (kit devices) and its load
-XIP so out vdda vdda sky130_fd_pr__pfet_01v8 W=0.42 L=0.15
-XIN so out 0 0 sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
-cso so 0 2f
+* cal_switches in compare mode: the OTA's own inputs come from the bench, so its emitter switches
+* drive nodes of their own (swinp, swinn); HOLD open, PG on the stand-in; CMP_OUT into the SAR's input
+* bridge (a few fF)
+vhold hold 0 {vdd}
+XSW vdda 0 va va out pg swinp swinn hold cmp cmp_out cal_switches
+ccmpo cmp_out 0 5f
 
 .control
 set num_threads=1
@@ -107,14 +114,14 @@ tran 5n 20u
 let half = $vddv/2
 let lsb_cmp_mv = ($vd31 - $vd32)*1e3
 let vos_cmp_mv = $vds*1e3
-* upward case: EQ falls at 4.005 us; last time OUT is below VDDA/2 in the window
-let wup = (time gt 4.005u) and (time lt 10u) and (v(out) lt half)
+* upward case: EQ falls at 4.005 us; CMP_OUT must end low; last time it is high in the window
+let wup = (time gt 4.005u) and (time lt 10u) and (v(cmp_out) gt half)
 let tup = vecmax(wup*time) - 4.005u
 if tup lt 0
   let tup = 0
 end
-* downward case: EQ falls at 14.005 us
-let wdn = (time gt 14.005u) and (time lt 20u) and (v(out) gt half)
+* downward case: EQ falls at 14.005 us; CMP_OUT must end high
+let wdn = (time gt 14.005u) and (time lt 20u) and (v(cmp_out) lt half)
 let tdn = vecmax(wdn*time) - 14.005u
 if tdn lt 0
   let tdn = 0
@@ -125,9 +132,14 @@ let resolve_us = resolve_up_us
 if resolve_dn_us gt resolve_us
   let resolve_us = resolve_dn_us
 end
+* the decision at the W-th clock edge after EQ falls (W = 3), where the SAR reads CMP_OUT
+meas tran co_up find v(cmp_out) at=7.005u
+meas tran co_dn find v(cmp_out) at=17.005u
+let decided_ok = (co_up lt half) and (co_dn gt half)
 echo "resolve_us = $&resolve_us"
 echo "resolve_up_us = $&resolve_up_us"
 echo "resolve_dn_us = $&resolve_dn_us"
+echo "decided_ok = $&decided_ok"
 echo "lsb_cmp_mv = $&lsb_cmp_mv"
 echo "vos_cmp_mv = $&vos_cmp_mv"
 .endc

@@ -194,267 +194,267 @@ C {devices/lab_pin.sym} 1080 870 0 0 {name=l31_M lab=VB}
 C {devices/lab_pin.sym} 1080 810 0 0 {name=l31_P lab=rs2_3}
 C {devices/lab_pin.sym} 1060 840 0 1 {name=l31_B lab=VSSA}
 T {RS2_4: same shift for M2 (VB = VA), so M1, M2, M3 have equal drains} 1120 820 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1440 0 0 0 {name=R1_1 spiceprefix=X model=res_high_po W=1.7 L=21.6 mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1440 0 0 0 {name=R1_1 spiceprefix=X model=res_high_po W=2.85 L=37 mult=1}
 C {devices/lab_pin.sym} 1440 30 0 0 {name=l32_M lab=r1_1}
 C {devices/lab_pin.sym} 1440 -30 0 0 {name=l32_P lab=VB}
 C {devices/lab_pin.sym} 1420 0 0 1 {name=l32_B lab=VSSA}
-T {R1_1: R1 = 5 units of 4.3 kOhm with heads: I = VT ln8/R1 = 2.5 uA at 27 C; 184 um2 of body and 5 heads give 0.16% R2/R1 sigma (30 seeds)} 1480 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1440 120 0 0 {name=R1_2 spiceprefix=X model=res_high_po W=1.7 L=21.6 mult=1}
+T {R1_1: R1 = 5 units of 4.36 kOhm with heads at the kit's precision width W 2.85 um (L 37 um keeps the W1.7/L21.6 value): I = VT ln8/R1 = 2.5 uA at 27 C; 527 um2 of body against 184 at W 1.7 (R2/R1 sigma over 30 seeds in doc/records/r2_r1_sigma.md)} 1480 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1440 120 0 0 {name=R1_2 spiceprefix=X model=res_high_po W=2.85 L=37 mult=1}
 C {devices/lab_pin.sym} 1440 150 0 0 {name=l33_M lab=r1_2}
 C {devices/lab_pin.sym} 1440 90 0 0 {name=l33_P lab=r1_1}
 C {devices/lab_pin.sym} 1420 120 0 1 {name=l33_B lab=VSSA}
-T {R1_2: R1 = 5 units of 4.3 kOhm with heads: I = VT ln8/R1 = 2.5 uA at 27 C; 184 um2 of body and 5 heads give 0.16% R2/R1 sigma (30 seeds)} 1480 100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1440 240 0 0 {name=R1_3 spiceprefix=X model=res_high_po W=1.7 L=21.6 mult=1}
+T {R1_2: R1 = 5 units of 4.36 kOhm with heads at the kit's precision width W 2.85 um (L 37 um keeps the W1.7/L21.6 value): I = VT ln8/R1 = 2.5 uA at 27 C; 527 um2 of body against 184 at W 1.7 (R2/R1 sigma over 30 seeds in doc/records/r2_r1_sigma.md)} 1480 100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1440 240 0 0 {name=R1_3 spiceprefix=X model=res_high_po W=2.85 L=37 mult=1}
 C {devices/lab_pin.sym} 1440 270 0 0 {name=l34_M lab=r1_3}
 C {devices/lab_pin.sym} 1440 210 0 0 {name=l34_P lab=r1_2}
 C {devices/lab_pin.sym} 1420 240 0 1 {name=l34_B lab=VSSA}
-T {R1_3: R1 = 5 units of 4.3 kOhm with heads: I = VT ln8/R1 = 2.5 uA at 27 C; 184 um2 of body and 5 heads give 0.16% R2/R1 sigma (30 seeds)} 1480 220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1440 360 0 0 {name=R1_4 spiceprefix=X model=res_high_po W=1.7 L=21.6 mult=1}
+T {R1_3: R1 = 5 units of 4.36 kOhm with heads at the kit's precision width W 2.85 um (L 37 um keeps the W1.7/L21.6 value): I = VT ln8/R1 = 2.5 uA at 27 C; 527 um2 of body against 184 at W 1.7 (R2/R1 sigma over 30 seeds in doc/records/r2_r1_sigma.md)} 1480 220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1440 360 0 0 {name=R1_4 spiceprefix=X model=res_high_po W=2.85 L=37 mult=1}
 C {devices/lab_pin.sym} 1440 390 0 0 {name=l35_M lab=r1_4}
 C {devices/lab_pin.sym} 1440 330 0 0 {name=l35_P lab=r1_3}
 C {devices/lab_pin.sym} 1420 360 0 1 {name=l35_B lab=VSSA}
-T {R1_4: R1 = 5 units of 4.3 kOhm with heads: I = VT ln8/R1 = 2.5 uA at 27 C; 184 um2 of body and 5 heads give 0.16% R2/R1 sigma (30 seeds)} 1480 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1440 480 0 0 {name=R1_5 spiceprefix=X model=res_high_po W=1.7 L=21.6 mult=1}
+T {R1_4: R1 = 5 units of 4.36 kOhm with heads at the kit's precision width W 2.85 um (L 37 um keeps the W1.7/L21.6 value): I = VT ln8/R1 = 2.5 uA at 27 C; 527 um2 of body against 184 at W 1.7 (R2/R1 sigma over 30 seeds in doc/records/r2_r1_sigma.md)} 1480 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1440 480 0 0 {name=R1_5 spiceprefix=X model=res_high_po W=2.85 L=37 mult=1}
 C {devices/lab_pin.sym} 1440 510 0 0 {name=l36_M lab=E2}
 C {devices/lab_pin.sym} 1440 450 0 0 {name=l36_P lab=r1_4}
 C {devices/lab_pin.sym} 1420 480 0 1 {name=l36_B lab=VSSA}
-T {R1_5: R1 = 5 units of 4.3 kOhm with heads: I = VT ln8/R1 = 2.5 uA at 27 C; 184 um2 of body and 5 heads give 0.16% R2/R1 sigma (30 seeds)} 1480 460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1440 600 0 0 {name=R2_1 spiceprefix=X model=res_high_po W=1.7 L=21.6 mult=1}
+T {R1_5: R1 = 5 units of 4.36 kOhm with heads at the kit's precision width W 2.85 um (L 37 um keeps the W1.7/L21.6 value): I = VT ln8/R1 = 2.5 uA at 27 C; 527 um2 of body against 184 at W 1.7 (R2/R1 sigma over 30 seeds in doc/records/r2_r1_sigma.md)} 1480 460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1440 600 0 0 {name=R2_1 spiceprefix=X model=res_high_po W=2.85 L=37 mult=1}
 C {devices/lab_pin.sym} 1440 630 0 0 {name=l37_M lab=r2_1}
 C {devices/lab_pin.sym} 1440 570 0 0 {name=l37_P lab=VREF_CORE}
 C {devices/lab_pin.sym} 1420 600 0 1 {name=l37_B lab=VSSA}
 T {R2_1: R2 = 48 units: K = 48/5 = 9.6 puts the Vref peak at 25-30 C (17-18 ppm/C box at tt, ss_cold, ff_hot); Vref 1.2265 V at tt} 1480 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1440 720 0 0 {name=R2_2 spiceprefix=X model=res_high_po W=1.7 L=21.6 mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1440 720 0 0 {name=R2_2 spiceprefix=X model=res_high_po W=2.85 L=37 mult=1}
 C {devices/lab_pin.sym} 1440 750 0 0 {name=l38_M lab=r2_2}
 C {devices/lab_pin.sym} 1440 690 0 0 {name=l38_P lab=r2_1}
 C {devices/lab_pin.sym} 1420 720 0 1 {name=l38_B lab=VSSA}
 T {R2_2: R2 = 48 units: K = 48/5 = 9.6 puts the Vref peak at 25-30 C (17-18 ppm/C box at tt, ss_cold, ff_hot); Vref 1.2265 V at tt} 1480 700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1440 840 0 0 {name=R2_3 spiceprefix=X model=res_high_po W=1.7 L=21.6 mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1440 840 0 0 {name=R2_3 spiceprefix=X model=res_high_po W=2.85 L=37 mult=1}
 C {devices/lab_pin.sym} 1440 870 0 0 {name=l39_M lab=r2_3}
 C {devices/lab_pin.sym} 1440 810 0 0 {name=l39_P lab=r2_2}
 C {devices/lab_pin.sym} 1420 840 0 1 {name=l39_B lab=VSSA}
 T {R2_3: R2 = 48 units: K = 48/5 = 9.6 puts the Vref peak at 25-30 C (17-18 ppm/C box at tt, ss_cold, ff_hot); Vref 1.2265 V at tt} 1480 820 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1800 0 0 0 {name=R2_4 spiceprefix=X model=res_high_po W=1.7 L=21.6 mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1800 0 0 0 {name=R2_4 spiceprefix=X model=res_high_po W=2.85 L=37 mult=1}
 C {devices/lab_pin.sym} 1800 30 0 0 {name=l40_M lab=r2_4}
 C {devices/lab_pin.sym} 1800 -30 0 0 {name=l40_P lab=r2_3}
 C {devices/lab_pin.sym} 1780 0 0 1 {name=l40_B lab=VSSA}
 T {R2_4: R2 = 48 units: K = 48/5 = 9.6 puts the Vref peak at 25-30 C (17-18 ppm/C box at tt, ss_cold, ff_hot); Vref 1.2265 V at tt} 1840 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1800 120 0 0 {name=R2_5 spiceprefix=X model=res_high_po W=1.7 L=21.6 mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1800 120 0 0 {name=R2_5 spiceprefix=X model=res_high_po W=2.85 L=37 mult=1}
 C {devices/lab_pin.sym} 1800 150 0 0 {name=l41_M lab=r2_5}
 C {devices/lab_pin.sym} 1800 90 0 0 {name=l41_P lab=r2_4}
 C {devices/lab_pin.sym} 1780 120 0 1 {name=l41_B lab=VSSA}
 T {R2_5: R2 = 48 units: K = 48/5 = 9.6 puts the Vref peak at 25-30 C (17-18 ppm/C box at tt, ss_cold, ff_hot); Vref 1.2265 V at tt} 1840 100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1800 240 0 0 {name=R2_6 spiceprefix=X model=res_high_po W=1.7 L=21.6 mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1800 240 0 0 {name=R2_6 spiceprefix=X model=res_high_po W=2.85 L=37 mult=1}
 C {devices/lab_pin.sym} 1800 270 0 0 {name=l42_M lab=r2_6}
 C {devices/lab_pin.sym} 1800 210 0 0 {name=l42_P lab=r2_5}
 C {devices/lab_pin.sym} 1780 240 0 1 {name=l42_B lab=VSSA}
 T {R2_6: R2 = 48 units: K = 48/5 = 9.6 puts the Vref peak at 25-30 C (17-18 ppm/C box at tt, ss_cold, ff_hot); Vref 1.2265 V at tt} 1840 220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1800 360 0 0 {name=R2_7 spiceprefix=X model=res_high_po W=1.7 L=21.6 mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1800 360 0 0 {name=R2_7 spiceprefix=X model=res_high_po W=2.85 L=37 mult=1}
 C {devices/lab_pin.sym} 1800 390 0 0 {name=l43_M lab=r2_7}
 C {devices/lab_pin.sym} 1800 330 0 0 {name=l43_P lab=r2_6}
 C {devices/lab_pin.sym} 1780 360 0 1 {name=l43_B lab=VSSA}
 T {R2_7: R2 = 48 units: K = 48/5 = 9.6 puts the Vref peak at 25-30 C (17-18 ppm/C box at tt, ss_cold, ff_hot); Vref 1.2265 V at tt} 1840 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1800 480 0 0 {name=R2_8 spiceprefix=X model=res_high_po W=1.7 L=21.6 mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1800 480 0 0 {name=R2_8 spiceprefix=X model=res_high_po W=2.85 L=37 mult=1}
 C {devices/lab_pin.sym} 1800 510 0 0 {name=l44_M lab=r2_8}
 C {devices/lab_pin.sym} 1800 450 0 0 {name=l44_P lab=r2_7}
 C {devices/lab_pin.sym} 1780 480 0 1 {name=l44_B lab=VSSA}
 T {R2_8: R2 = 48 units: K = 48/5 = 9.6 puts the Vref peak at 25-30 C (17-18 ppm/C box at tt, ss_cold, ff_hot); Vref 1.2265 V at tt} 1840 460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1800 600 0 0 {name=R2_9 spiceprefix=X model=res_high_po W=1.7 L=21.6 mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1800 600 0 0 {name=R2_9 spiceprefix=X model=res_high_po W=2.85 L=37 mult=1}
 C {devices/lab_pin.sym} 1800 630 0 0 {name=l45_M lab=r2_9}
 C {devices/lab_pin.sym} 1800 570 0 0 {name=l45_P lab=r2_8}
 C {devices/lab_pin.sym} 1780 600 0 1 {name=l45_B lab=VSSA}
 T {R2_9: R2 = 48 units: K = 48/5 = 9.6 puts the Vref peak at 25-30 C (17-18 ppm/C box at tt, ss_cold, ff_hot); Vref 1.2265 V at tt} 1840 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1800 720 0 0 {name=R2_10 spiceprefix=X model=res_high_po W=1.7 L=21.6 mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1800 720 0 0 {name=R2_10 spiceprefix=X model=res_high_po W=2.85 L=37 mult=1}
 C {devices/lab_pin.sym} 1800 750 0 0 {name=l46_M lab=r2_10}
 C {devices/lab_pin.sym} 1800 690 0 0 {name=l46_P lab=r2_9}
 C {devices/lab_pin.sym} 1780 720 0 1 {name=l46_B lab=VSSA}
 T {R2_10: R2 = 48 units: K = 48/5 = 9.6 puts the Vref peak at 25-30 C (17-18 ppm/C box at tt, ss_cold, ff_hot); Vref 1.2265 V at tt} 1840 700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1800 840 0 0 {name=R2_11 spiceprefix=X model=res_high_po W=1.7 L=21.6 mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1800 840 0 0 {name=R2_11 spiceprefix=X model=res_high_po W=2.85 L=37 mult=1}
 C {devices/lab_pin.sym} 1800 870 0 0 {name=l47_M lab=r2_11}
 C {devices/lab_pin.sym} 1800 810 0 0 {name=l47_P lab=r2_10}
 C {devices/lab_pin.sym} 1780 840 0 1 {name=l47_B lab=VSSA}
 T {R2_11: R2 = 48 units: K = 48/5 = 9.6 puts the Vref peak at 25-30 C (17-18 ppm/C box at tt, ss_cold, ff_hot); Vref 1.2265 V at tt} 1840 820 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2160 0 0 0 {name=R2_12 spiceprefix=X model=res_high_po W=1.7 L=21.6 mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2160 0 0 0 {name=R2_12 spiceprefix=X model=res_high_po W=2.85 L=37 mult=1}
 C {devices/lab_pin.sym} 2160 30 0 0 {name=l48_M lab=r2_12}
 C {devices/lab_pin.sym} 2160 -30 0 0 {name=l48_P lab=r2_11}
 C {devices/lab_pin.sym} 2140 0 0 1 {name=l48_B lab=VSSA}
 T {R2_12: R2 = 48 units: K = 48/5 = 9.6 puts the Vref peak at 25-30 C (17-18 ppm/C box at tt, ss_cold, ff_hot); Vref 1.2265 V at tt} 2200 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2160 120 0 0 {name=R2_13 spiceprefix=X model=res_high_po W=1.7 L=21.6 mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2160 120 0 0 {name=R2_13 spiceprefix=X model=res_high_po W=2.85 L=37 mult=1}
 C {devices/lab_pin.sym} 2160 150 0 0 {name=l49_M lab=r2_13}
 C {devices/lab_pin.sym} 2160 90 0 0 {name=l49_P lab=r2_12}
 C {devices/lab_pin.sym} 2140 120 0 1 {name=l49_B lab=VSSA}
 T {R2_13: R2 = 48 units: K = 48/5 = 9.6 puts the Vref peak at 25-30 C (17-18 ppm/C box at tt, ss_cold, ff_hot); Vref 1.2265 V at tt} 2200 100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2160 240 0 0 {name=R2_14 spiceprefix=X model=res_high_po W=1.7 L=21.6 mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2160 240 0 0 {name=R2_14 spiceprefix=X model=res_high_po W=2.85 L=37 mult=1}
 C {devices/lab_pin.sym} 2160 270 0 0 {name=l50_M lab=r2_14}
 C {devices/lab_pin.sym} 2160 210 0 0 {name=l50_P lab=r2_13}
 C {devices/lab_pin.sym} 2140 240 0 1 {name=l50_B lab=VSSA}
 T {R2_14: R2 = 48 units: K = 48/5 = 9.6 puts the Vref peak at 25-30 C (17-18 ppm/C box at tt, ss_cold, ff_hot); Vref 1.2265 V at tt} 2200 220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2160 360 0 0 {name=R2_15 spiceprefix=X model=res_high_po W=1.7 L=21.6 mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2160 360 0 0 {name=R2_15 spiceprefix=X model=res_high_po W=2.85 L=37 mult=1}
 C {devices/lab_pin.sym} 2160 390 0 0 {name=l51_M lab=r2_15}
 C {devices/lab_pin.sym} 2160 330 0 0 {name=l51_P lab=r2_14}
 C {devices/lab_pin.sym} 2140 360 0 1 {name=l51_B lab=VSSA}
 T {R2_15: R2 = 48 units: K = 48/5 = 9.6 puts the Vref peak at 25-30 C (17-18 ppm/C box at tt, ss_cold, ff_hot); Vref 1.2265 V at tt} 2200 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2160 480 0 0 {name=R2_16 spiceprefix=X model=res_high_po W=1.7 L=21.6 mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2160 480 0 0 {name=R2_16 spiceprefix=X model=res_high_po W=2.85 L=37 mult=1}
 C {devices/lab_pin.sym} 2160 510 0 0 {name=l52_M lab=r2_16}
 C {devices/lab_pin.sym} 2160 450 0 0 {name=l52_P lab=r2_15}
 C {devices/lab_pin.sym} 2140 480 0 1 {name=l52_B lab=VSSA}
 T {R2_16: R2 = 48 units: K = 48/5 = 9.6 puts the Vref peak at 25-30 C (17-18 ppm/C box at tt, ss_cold, ff_hot); Vref 1.2265 V at tt} 2200 460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2160 600 0 0 {name=R2_17 spiceprefix=X model=res_high_po W=1.7 L=21.6 mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2160 600 0 0 {name=R2_17 spiceprefix=X model=res_high_po W=2.85 L=37 mult=1}
 C {devices/lab_pin.sym} 2160 630 0 0 {name=l53_M lab=r2_17}
 C {devices/lab_pin.sym} 2160 570 0 0 {name=l53_P lab=r2_16}
 C {devices/lab_pin.sym} 2140 600 0 1 {name=l53_B lab=VSSA}
 T {R2_17: R2 = 48 units: K = 48/5 = 9.6 puts the Vref peak at 25-30 C (17-18 ppm/C box at tt, ss_cold, ff_hot); Vref 1.2265 V at tt} 2200 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2160 720 0 0 {name=R2_18 spiceprefix=X model=res_high_po W=1.7 L=21.6 mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2160 720 0 0 {name=R2_18 spiceprefix=X model=res_high_po W=2.85 L=37 mult=1}
 C {devices/lab_pin.sym} 2160 750 0 0 {name=l54_M lab=r2_18}
 C {devices/lab_pin.sym} 2160 690 0 0 {name=l54_P lab=r2_17}
 C {devices/lab_pin.sym} 2140 720 0 1 {name=l54_B lab=VSSA}
 T {R2_18: R2 = 48 units: K = 48/5 = 9.6 puts the Vref peak at 25-30 C (17-18 ppm/C box at tt, ss_cold, ff_hot); Vref 1.2265 V at tt} 2200 700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2160 840 0 0 {name=R2_19 spiceprefix=X model=res_high_po W=1.7 L=21.6 mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2160 840 0 0 {name=R2_19 spiceprefix=X model=res_high_po W=2.85 L=37 mult=1}
 C {devices/lab_pin.sym} 2160 870 0 0 {name=l55_M lab=r2_19}
 C {devices/lab_pin.sym} 2160 810 0 0 {name=l55_P lab=r2_18}
 C {devices/lab_pin.sym} 2140 840 0 1 {name=l55_B lab=VSSA}
 T {R2_19: R2 = 48 units: K = 48/5 = 9.6 puts the Vref peak at 25-30 C (17-18 ppm/C box at tt, ss_cold, ff_hot); Vref 1.2265 V at tt} 2200 820 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2520 0 0 0 {name=R2_20 spiceprefix=X model=res_high_po W=1.7 L=21.6 mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2520 0 0 0 {name=R2_20 spiceprefix=X model=res_high_po W=2.85 L=37 mult=1}
 C {devices/lab_pin.sym} 2520 30 0 0 {name=l56_M lab=r2_20}
 C {devices/lab_pin.sym} 2520 -30 0 0 {name=l56_P lab=r2_19}
 C {devices/lab_pin.sym} 2500 0 0 1 {name=l56_B lab=VSSA}
 T {R2_20: R2 = 48 units: K = 48/5 = 9.6 puts the Vref peak at 25-30 C (17-18 ppm/C box at tt, ss_cold, ff_hot); Vref 1.2265 V at tt} 2560 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2520 120 0 0 {name=R2_21 spiceprefix=X model=res_high_po W=1.7 L=21.6 mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2520 120 0 0 {name=R2_21 spiceprefix=X model=res_high_po W=2.85 L=37 mult=1}
 C {devices/lab_pin.sym} 2520 150 0 0 {name=l57_M lab=r2_21}
 C {devices/lab_pin.sym} 2520 90 0 0 {name=l57_P lab=r2_20}
 C {devices/lab_pin.sym} 2500 120 0 1 {name=l57_B lab=VSSA}
 T {R2_21: R2 = 48 units: K = 48/5 = 9.6 puts the Vref peak at 25-30 C (17-18 ppm/C box at tt, ss_cold, ff_hot); Vref 1.2265 V at tt} 2560 100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2520 240 0 0 {name=R2_22 spiceprefix=X model=res_high_po W=1.7 L=21.6 mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2520 240 0 0 {name=R2_22 spiceprefix=X model=res_high_po W=2.85 L=37 mult=1}
 C {devices/lab_pin.sym} 2520 270 0 0 {name=l58_M lab=r2_22}
 C {devices/lab_pin.sym} 2520 210 0 0 {name=l58_P lab=r2_21}
 C {devices/lab_pin.sym} 2500 240 0 1 {name=l58_B lab=VSSA}
 T {R2_22: R2 = 48 units: K = 48/5 = 9.6 puts the Vref peak at 25-30 C (17-18 ppm/C box at tt, ss_cold, ff_hot); Vref 1.2265 V at tt} 2560 220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2520 360 0 0 {name=R2_23 spiceprefix=X model=res_high_po W=1.7 L=21.6 mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2520 360 0 0 {name=R2_23 spiceprefix=X model=res_high_po W=2.85 L=37 mult=1}
 C {devices/lab_pin.sym} 2520 390 0 0 {name=l59_M lab=r2_23}
 C {devices/lab_pin.sym} 2520 330 0 0 {name=l59_P lab=r2_22}
 C {devices/lab_pin.sym} 2500 360 0 1 {name=l59_B lab=VSSA}
 T {R2_23: R2 = 48 units: K = 48/5 = 9.6 puts the Vref peak at 25-30 C (17-18 ppm/C box at tt, ss_cold, ff_hot); Vref 1.2265 V at tt} 2560 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2520 480 0 0 {name=R2_24 spiceprefix=X model=res_high_po W=1.7 L=21.6 mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2520 480 0 0 {name=R2_24 spiceprefix=X model=res_high_po W=2.85 L=37 mult=1}
 C {devices/lab_pin.sym} 2520 510 0 0 {name=l60_M lab=r2_24}
 C {devices/lab_pin.sym} 2520 450 0 0 {name=l60_P lab=r2_23}
 C {devices/lab_pin.sym} 2500 480 0 1 {name=l60_B lab=VSSA}
 T {R2_24: R2 = 48 units: K = 48/5 = 9.6 puts the Vref peak at 25-30 C (17-18 ppm/C box at tt, ss_cold, ff_hot); Vref 1.2265 V at tt} 2560 460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2520 600 0 0 {name=R2_25 spiceprefix=X model=res_high_po W=1.7 L=21.6 mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2520 600 0 0 {name=R2_25 spiceprefix=X model=res_high_po W=2.85 L=37 mult=1}
 C {devices/lab_pin.sym} 2520 630 0 0 {name=l61_M lab=r2_25}
 C {devices/lab_pin.sym} 2520 570 0 0 {name=l61_P lab=r2_24}
 C {devices/lab_pin.sym} 2500 600 0 1 {name=l61_B lab=VSSA}
 T {R2_25: R2 = 48 units: K = 48/5 = 9.6 puts the Vref peak at 25-30 C (17-18 ppm/C box at tt, ss_cold, ff_hot); Vref 1.2265 V at tt} 2560 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2520 720 0 0 {name=R2_26 spiceprefix=X model=res_high_po W=1.7 L=21.6 mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2520 720 0 0 {name=R2_26 spiceprefix=X model=res_high_po W=2.85 L=37 mult=1}
 C {devices/lab_pin.sym} 2520 750 0 0 {name=l62_M lab=r2_26}
 C {devices/lab_pin.sym} 2520 690 0 0 {name=l62_P lab=r2_25}
 C {devices/lab_pin.sym} 2500 720 0 1 {name=l62_B lab=VSSA}
 T {R2_26: R2 = 48 units: K = 48/5 = 9.6 puts the Vref peak at 25-30 C (17-18 ppm/C box at tt, ss_cold, ff_hot); Vref 1.2265 V at tt} 2560 700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2520 840 0 0 {name=R2_27 spiceprefix=X model=res_high_po W=1.7 L=21.6 mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2520 840 0 0 {name=R2_27 spiceprefix=X model=res_high_po W=2.85 L=37 mult=1}
 C {devices/lab_pin.sym} 2520 870 0 0 {name=l63_M lab=r2_27}
 C {devices/lab_pin.sym} 2520 810 0 0 {name=l63_P lab=r2_26}
 C {devices/lab_pin.sym} 2500 840 0 1 {name=l63_B lab=VSSA}
 T {R2_27: R2 = 48 units: K = 48/5 = 9.6 puts the Vref peak at 25-30 C (17-18 ppm/C box at tt, ss_cold, ff_hot); Vref 1.2265 V at tt} 2560 820 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2880 0 0 0 {name=R2_28 spiceprefix=X model=res_high_po W=1.7 L=21.6 mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2880 0 0 0 {name=R2_28 spiceprefix=X model=res_high_po W=2.85 L=37 mult=1}
 C {devices/lab_pin.sym} 2880 30 0 0 {name=l64_M lab=r2_28}
 C {devices/lab_pin.sym} 2880 -30 0 0 {name=l64_P lab=r2_27}
 C {devices/lab_pin.sym} 2860 0 0 1 {name=l64_B lab=VSSA}
 T {R2_28: R2 = 48 units: K = 48/5 = 9.6 puts the Vref peak at 25-30 C (17-18 ppm/C box at tt, ss_cold, ff_hot); Vref 1.2265 V at tt} 2920 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2880 120 0 0 {name=R2_29 spiceprefix=X model=res_high_po W=1.7 L=21.6 mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2880 120 0 0 {name=R2_29 spiceprefix=X model=res_high_po W=2.85 L=37 mult=1}
 C {devices/lab_pin.sym} 2880 150 0 0 {name=l65_M lab=r2_29}
 C {devices/lab_pin.sym} 2880 90 0 0 {name=l65_P lab=r2_28}
 C {devices/lab_pin.sym} 2860 120 0 1 {name=l65_B lab=VSSA}
 T {R2_29: R2 = 48 units: K = 48/5 = 9.6 puts the Vref peak at 25-30 C (17-18 ppm/C box at tt, ss_cold, ff_hot); Vref 1.2265 V at tt} 2920 100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2880 240 0 0 {name=R2_30 spiceprefix=X model=res_high_po W=1.7 L=21.6 mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2880 240 0 0 {name=R2_30 spiceprefix=X model=res_high_po W=2.85 L=37 mult=1}
 C {devices/lab_pin.sym} 2880 270 0 0 {name=l66_M lab=r2_30}
 C {devices/lab_pin.sym} 2880 210 0 0 {name=l66_P lab=r2_29}
 C {devices/lab_pin.sym} 2860 240 0 1 {name=l66_B lab=VSSA}
 T {R2_30: R2 = 48 units: K = 48/5 = 9.6 puts the Vref peak at 25-30 C (17-18 ppm/C box at tt, ss_cold, ff_hot); Vref 1.2265 V at tt} 2920 220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2880 360 0 0 {name=R2_31 spiceprefix=X model=res_high_po W=1.7 L=21.6 mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2880 360 0 0 {name=R2_31 spiceprefix=X model=res_high_po W=2.85 L=37 mult=1}
 C {devices/lab_pin.sym} 2880 390 0 0 {name=l67_M lab=r2_31}
 C {devices/lab_pin.sym} 2880 330 0 0 {name=l67_P lab=r2_30}
 C {devices/lab_pin.sym} 2860 360 0 1 {name=l67_B lab=VSSA}
 T {R2_31: R2 = 48 units: K = 48/5 = 9.6 puts the Vref peak at 25-30 C (17-18 ppm/C box at tt, ss_cold, ff_hot); Vref 1.2265 V at tt} 2920 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2880 480 0 0 {name=R2_32 spiceprefix=X model=res_high_po W=1.7 L=21.6 mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2880 480 0 0 {name=R2_32 spiceprefix=X model=res_high_po W=2.85 L=37 mult=1}
 C {devices/lab_pin.sym} 2880 510 0 0 {name=l68_M lab=r2_32}
 C {devices/lab_pin.sym} 2880 450 0 0 {name=l68_P lab=r2_31}
 C {devices/lab_pin.sym} 2860 480 0 1 {name=l68_B lab=VSSA}
 T {R2_32: R2 = 48 units: K = 48/5 = 9.6 puts the Vref peak at 25-30 C (17-18 ppm/C box at tt, ss_cold, ff_hot); Vref 1.2265 V at tt} 2920 460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2880 600 0 0 {name=R2_33 spiceprefix=X model=res_high_po W=1.7 L=21.6 mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2880 600 0 0 {name=R2_33 spiceprefix=X model=res_high_po W=2.85 L=37 mult=1}
 C {devices/lab_pin.sym} 2880 630 0 0 {name=l69_M lab=r2_33}
 C {devices/lab_pin.sym} 2880 570 0 0 {name=l69_P lab=r2_32}
 C {devices/lab_pin.sym} 2860 600 0 1 {name=l69_B lab=VSSA}
 T {R2_33: R2 = 48 units: K = 48/5 = 9.6 puts the Vref peak at 25-30 C (17-18 ppm/C box at tt, ss_cold, ff_hot); Vref 1.2265 V at tt} 2920 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2880 720 0 0 {name=R2_34 spiceprefix=X model=res_high_po W=1.7 L=21.6 mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2880 720 0 0 {name=R2_34 spiceprefix=X model=res_high_po W=2.85 L=37 mult=1}
 C {devices/lab_pin.sym} 2880 750 0 0 {name=l70_M lab=r2_34}
 C {devices/lab_pin.sym} 2880 690 0 0 {name=l70_P lab=r2_33}
 C {devices/lab_pin.sym} 2860 720 0 1 {name=l70_B lab=VSSA}
 T {R2_34: R2 = 48 units: K = 48/5 = 9.6 puts the Vref peak at 25-30 C (17-18 ppm/C box at tt, ss_cold, ff_hot); Vref 1.2265 V at tt} 2920 700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2880 840 0 0 {name=R2_35 spiceprefix=X model=res_high_po W=1.7 L=21.6 mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2880 840 0 0 {name=R2_35 spiceprefix=X model=res_high_po W=2.85 L=37 mult=1}
 C {devices/lab_pin.sym} 2880 870 0 0 {name=l71_M lab=r2_35}
 C {devices/lab_pin.sym} 2880 810 0 0 {name=l71_P lab=r2_34}
 C {devices/lab_pin.sym} 2860 840 0 1 {name=l71_B lab=VSSA}
 T {R2_35: R2 = 48 units: K = 48/5 = 9.6 puts the Vref peak at 25-30 C (17-18 ppm/C box at tt, ss_cold, ff_hot); Vref 1.2265 V at tt} 2920 820 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 3240 0 0 0 {name=R2_36 spiceprefix=X model=res_high_po W=1.7 L=21.6 mult=1}
+C {sky130_fd_pr/res_high_po.sym} 3240 0 0 0 {name=R2_36 spiceprefix=X model=res_high_po W=2.85 L=37 mult=1}
 C {devices/lab_pin.sym} 3240 30 0 0 {name=l72_M lab=r2_36}
 C {devices/lab_pin.sym} 3240 -30 0 0 {name=l72_P lab=r2_35}
 C {devices/lab_pin.sym} 3220 0 0 1 {name=l72_B lab=VSSA}
 T {R2_36: R2 = 48 units: K = 48/5 = 9.6 puts the Vref peak at 25-30 C (17-18 ppm/C box at tt, ss_cold, ff_hot); Vref 1.2265 V at tt} 3280 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 3240 120 0 0 {name=R2_37 spiceprefix=X model=res_high_po W=1.7 L=21.6 mult=1}
+C {sky130_fd_pr/res_high_po.sym} 3240 120 0 0 {name=R2_37 spiceprefix=X model=res_high_po W=2.85 L=37 mult=1}
 C {devices/lab_pin.sym} 3240 150 0 0 {name=l73_M lab=r2_37}
 C {devices/lab_pin.sym} 3240 90 0 0 {name=l73_P lab=r2_36}
 C {devices/lab_pin.sym} 3220 120 0 1 {name=l73_B lab=VSSA}
 T {R2_37: R2 = 48 units: K = 48/5 = 9.6 puts the Vref peak at 25-30 C (17-18 ppm/C box at tt, ss_cold, ff_hot); Vref 1.2265 V at tt} 3280 100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 3240 240 0 0 {name=R2_38 spiceprefix=X model=res_high_po W=1.7 L=21.6 mult=1}
+C {sky130_fd_pr/res_high_po.sym} 3240 240 0 0 {name=R2_38 spiceprefix=X model=res_high_po W=2.85 L=37 mult=1}
 C {devices/lab_pin.sym} 3240 270 0 0 {name=l74_M lab=r2_38}
 C {devices/lab_pin.sym} 3240 210 0 0 {name=l74_P lab=r2_37}
 C {devices/lab_pin.sym} 3220 240 0 1 {name=l74_B lab=VSSA}
 T {R2_38: R2 = 48 units: K = 48/5 = 9.6 puts the Vref peak at 25-30 C (17-18 ppm/C box at tt, ss_cold, ff_hot); Vref 1.2265 V at tt} 3280 220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 3240 360 0 0 {name=R2_39 spiceprefix=X model=res_high_po W=1.7 L=21.6 mult=1}
+C {sky130_fd_pr/res_high_po.sym} 3240 360 0 0 {name=R2_39 spiceprefix=X model=res_high_po W=2.85 L=37 mult=1}
 C {devices/lab_pin.sym} 3240 390 0 0 {name=l75_M lab=r2_39}
 C {devices/lab_pin.sym} 3240 330 0 0 {name=l75_P lab=r2_38}
 C {devices/lab_pin.sym} 3220 360 0 1 {name=l75_B lab=VSSA}
 T {R2_39: R2 = 48 units: K = 48/5 = 9.6 puts the Vref peak at 25-30 C (17-18 ppm/C box at tt, ss_cold, ff_hot); Vref 1.2265 V at tt} 3280 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 3240 480 0 0 {name=R2_40 spiceprefix=X model=res_high_po W=1.7 L=21.6 mult=1}
+C {sky130_fd_pr/res_high_po.sym} 3240 480 0 0 {name=R2_40 spiceprefix=X model=res_high_po W=2.85 L=37 mult=1}
 C {devices/lab_pin.sym} 3240 510 0 0 {name=l76_M lab=r2_40}
 C {devices/lab_pin.sym} 3240 450 0 0 {name=l76_P lab=r2_39}
 C {devices/lab_pin.sym} 3220 480 0 1 {name=l76_B lab=VSSA}
 T {R2_40: R2 = 48 units: K = 48/5 = 9.6 puts the Vref peak at 25-30 C (17-18 ppm/C box at tt, ss_cold, ff_hot); Vref 1.2265 V at tt} 3280 460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 3240 600 0 0 {name=R2_41 spiceprefix=X model=res_high_po W=1.7 L=21.6 mult=1}
+C {sky130_fd_pr/res_high_po.sym} 3240 600 0 0 {name=R2_41 spiceprefix=X model=res_high_po W=2.85 L=37 mult=1}
 C {devices/lab_pin.sym} 3240 630 0 0 {name=l77_M lab=r2_41}
 C {devices/lab_pin.sym} 3240 570 0 0 {name=l77_P lab=r2_40}
 C {devices/lab_pin.sym} 3220 600 0 1 {name=l77_B lab=VSSA}
 T {R2_41: R2 = 48 units: K = 48/5 = 9.6 puts the Vref peak at 25-30 C (17-18 ppm/C box at tt, ss_cold, ff_hot); Vref 1.2265 V at tt} 3280 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 3240 720 0 0 {name=R2_42 spiceprefix=X model=res_high_po W=1.7 L=21.6 mult=1}
+C {sky130_fd_pr/res_high_po.sym} 3240 720 0 0 {name=R2_42 spiceprefix=X model=res_high_po W=2.85 L=37 mult=1}
 C {devices/lab_pin.sym} 3240 750 0 0 {name=l78_M lab=r2_42}
 C {devices/lab_pin.sym} 3240 690 0 0 {name=l78_P lab=r2_41}
 C {devices/lab_pin.sym} 3220 720 0 1 {name=l78_B lab=VSSA}
 T {R2_42: R2 = 48 units: K = 48/5 = 9.6 puts the Vref peak at 25-30 C (17-18 ppm/C box at tt, ss_cold, ff_hot); Vref 1.2265 V at tt} 3280 700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 3240 840 0 0 {name=R2_43 spiceprefix=X model=res_high_po W=1.7 L=21.6 mult=1}
+C {sky130_fd_pr/res_high_po.sym} 3240 840 0 0 {name=R2_43 spiceprefix=X model=res_high_po W=2.85 L=37 mult=1}
 C {devices/lab_pin.sym} 3240 870 0 0 {name=l79_M lab=r2_43}
 C {devices/lab_pin.sym} 3240 810 0 0 {name=l79_P lab=r2_42}
 C {devices/lab_pin.sym} 3220 840 0 1 {name=l79_B lab=VSSA}
 T {R2_43: R2 = 48 units: K = 48/5 = 9.6 puts the Vref peak at 25-30 C (17-18 ppm/C box at tt, ss_cold, ff_hot); Vref 1.2265 V at tt} 3280 820 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 3600 0 0 0 {name=R2_44 spiceprefix=X model=res_high_po W=1.7 L=21.6 mult=1}
+C {sky130_fd_pr/res_high_po.sym} 3600 0 0 0 {name=R2_44 spiceprefix=X model=res_high_po W=2.85 L=37 mult=1}
 C {devices/lab_pin.sym} 3600 30 0 0 {name=l80_M lab=r2_44}
 C {devices/lab_pin.sym} 3600 -30 0 0 {name=l80_P lab=r2_43}
 C {devices/lab_pin.sym} 3580 0 0 1 {name=l80_B lab=VSSA}
 T {R2_44: R2 = 48 units: K = 48/5 = 9.6 puts the Vref peak at 25-30 C (17-18 ppm/C box at tt, ss_cold, ff_hot); Vref 1.2265 V at tt} 3640 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 3600 120 0 0 {name=R2_45 spiceprefix=X model=res_high_po W=1.7 L=21.6 mult=1}
+C {sky130_fd_pr/res_high_po.sym} 3600 120 0 0 {name=R2_45 spiceprefix=X model=res_high_po W=2.85 L=37 mult=1}
 C {devices/lab_pin.sym} 3600 150 0 0 {name=l81_M lab=r2_45}
 C {devices/lab_pin.sym} 3600 90 0 0 {name=l81_P lab=r2_44}
 C {devices/lab_pin.sym} 3580 120 0 1 {name=l81_B lab=VSSA}
 T {R2_45: R2 = 48 units: K = 48/5 = 9.6 puts the Vref peak at 25-30 C (17-18 ppm/C box at tt, ss_cold, ff_hot); Vref 1.2265 V at tt} 3640 100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 3600 240 0 0 {name=R2_46 spiceprefix=X model=res_high_po W=1.7 L=21.6 mult=1}
+C {sky130_fd_pr/res_high_po.sym} 3600 240 0 0 {name=R2_46 spiceprefix=X model=res_high_po W=2.85 L=37 mult=1}
 C {devices/lab_pin.sym} 3600 270 0 0 {name=l82_M lab=r2_46}
 C {devices/lab_pin.sym} 3600 210 0 0 {name=l82_P lab=r2_45}
 C {devices/lab_pin.sym} 3580 240 0 1 {name=l82_B lab=VSSA}
 T {R2_46: R2 = 48 units: K = 48/5 = 9.6 puts the Vref peak at 25-30 C (17-18 ppm/C box at tt, ss_cold, ff_hot); Vref 1.2265 V at tt} 3640 220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 3600 360 0 0 {name=R2_47 spiceprefix=X model=res_high_po W=1.7 L=21.6 mult=1}
+C {sky130_fd_pr/res_high_po.sym} 3600 360 0 0 {name=R2_47 spiceprefix=X model=res_high_po W=2.85 L=37 mult=1}
 C {devices/lab_pin.sym} 3600 390 0 0 {name=l83_M lab=r2_47}
 C {devices/lab_pin.sym} 3600 330 0 0 {name=l83_P lab=r2_46}
 C {devices/lab_pin.sym} 3580 360 0 1 {name=l83_B lab=VSSA}
 T {R2_47: R2 = 48 units: K = 48/5 = 9.6 puts the Vref peak at 25-30 C (17-18 ppm/C box at tt, ss_cold, ff_hot); Vref 1.2265 V at tt} 3640 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 3600 480 0 0 {name=R2_48 spiceprefix=X model=res_high_po W=1.7 L=21.6 mult=1}
+C {sky130_fd_pr/res_high_po.sym} 3600 480 0 0 {name=R2_48 spiceprefix=X model=res_high_po W=2.85 L=37 mult=1}
 C {devices/lab_pin.sym} 3600 510 0 0 {name=l84_M lab=E3}
 C {devices/lab_pin.sym} 3600 450 0 0 {name=l84_P lab=r2_47}
 C {devices/lab_pin.sym} 3580 480 0 1 {name=l84_B lab=VSSA}

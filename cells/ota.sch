@@ -344,10 +344,80 @@ C {devices/lab_pin.sym} 2160 750 0 0 {name=l54_M lab=NZ}
 C {devices/lab_pin.sym} 2160 690 0 0 {name=l54_P lab=TRIMP}
 C {devices/lab_pin.sym} 2140 720 0 1 {name=l54_B lab=VSSA}
 T {RZ: nulling resistor, about 61 kOhm (2.7/gm5): Miller zero into the left half plane} 2200 700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2160 840 0 0 {name=CC spiceprefix=X model=cap_mim_m3_1 W=55 L=55 MF=1}
-C {devices/lab_pin.sym} 2160 810 0 0 {name=l55_c0 lab=NZ}
-C {devices/lab_pin.sym} 2160 870 0 0 {name=l55_c1 lab=CCF}
-T {CC: Miller capacitor, about 6 pF: crossover 185 kHz with loop factor 0.4 (ota_ol, tt)} 2200 820 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2160 840 0 0 {name=CC_1 spiceprefix=X model=cap_mim_m3_1 W=27.3 L=27.3 MF=1}
+C {devices/lab_pin.sym} 2160 810 0 0 {name=l55_c0_1 lab=NZ}
+C {devices/lab_pin.sym} 2160 870 0 0 {name=l55_c1_1 lab=CCF}
+T {CC_1: Miller capacitor unit 1 of 4, together about 6 pF (the area and nearly the perimeter of one 55 um plate): crossover 185 kHz with loop factor 0.4 (ota_ol, tt); units of at most 30 um a side, the kit generator's limit (review R25)} 2200 820 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2160 960 0 0 {name=CC_2 spiceprefix=X model=cap_mim_m3_1 W=27.3 L=27.3 MF=1}
+C {devices/lab_pin.sym} 2160 930 0 0 {name=l55_c0_2 lab=NZ}
+C {devices/lab_pin.sym} 2160 990 0 0 {name=l55_c1_2 lab=CCF}
+T {CC_2: Miller capacitor unit 2 of 4, together about 6 pF (the area and nearly the perimeter of one 55 um plate): crossover 185 kHz with loop factor 0.4 (ota_ol, tt); units of at most 30 um a side, the kit generator's limit (review R25)} 2200 940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2160 1080 0 0 {name=CC_3 spiceprefix=X model=cap_mim_m3_1 W=27.3 L=27.3 MF=1}
+C {devices/lab_pin.sym} 2160 1050 0 0 {name=l55_c0_3 lab=NZ}
+C {devices/lab_pin.sym} 2160 1110 0 0 {name=l55_c1_3 lab=CCF}
+T {CC_3: Miller capacitor unit 3 of 4, together about 6 pF (the area and nearly the perimeter of one 55 um plate): crossover 185 kHz with loop factor 0.4 (ota_ol, tt); units of at most 30 um a side, the kit generator's limit (review R25)} 2200 1060 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2160 1200 0 0 {name=CC_4 spiceprefix=X model=cap_mim_m3_1 W=27.3 L=27.3 MF=1}
+C {devices/lab_pin.sym} 2160 1170 0 0 {name=l55_c0_4 lab=NZ}
+C {devices/lab_pin.sym} 2160 1230 0 0 {name=l55_c1_4 lab=CCF}
+T {CC_4: Miller capacitor unit 4 of 4, together about 6 pF (the area and nearly the perimeter of one 55 um plate): crossover 185 kHz with loop factor 0.4 (ota_ol, tt); units of at most 30 um a side, the kit generator's limit (review R25)} 2200 1180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2880 840 0 0 {name=CR_1 spiceprefix=X model=cap_mim_m3_1 W=27.3 L=27.3 MF=1}
+C {devices/lab_pin.sym} 2880 810 0 0 {name=l57_c0_1 lab=X}
+C {devices/lab_pin.sym} 2880 870 0 0 {name=l57_c1_1 lab=CRF}
+T {CR_1: replica of CC_1, unit 1 of 4, from VDDA (through MSR) into the diode MX: while the supply ramps, OUT = PG follows VDDA and CC feeds Cc dVDDA/dt into TRIMP; CR feeds the same current into MX, which MY sinks from TRIMP again, so the pair needs no input error to supply it (VREF 0.51% off with a 1 ms ramp at -40 C without it: review R16, doc/failures.md); outside the loop, so the phase margin keeps (into TRIMN it cost 13 degrees)} 2920 820 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2880 960 0 0 {name=CR_2 spiceprefix=X model=cap_mim_m3_1 W=27.3 L=27.3 MF=1}
+C {devices/lab_pin.sym} 2880 930 0 0 {name=l57_c0_2 lab=X}
+C {devices/lab_pin.sym} 2880 990 0 0 {name=l57_c1_2 lab=CRF}
+T {CR_2: replica of CC_2, unit 2 of 4, from VDDA (through MSR) into the diode MX: while the supply ramps, OUT = PG follows VDDA and CC feeds Cc dVDDA/dt into TRIMP; CR feeds the same current into MX, which MY sinks from TRIMP again, so the pair needs no input error to supply it (VREF 0.51% off with a 1 ms ramp at -40 C without it: review R16, doc/failures.md); outside the loop, so the phase margin keeps (into TRIMN it cost 13 degrees)} 2920 940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2880 1080 0 0 {name=CR_3 spiceprefix=X model=cap_mim_m3_1 W=27.3 L=27.3 MF=1}
+C {devices/lab_pin.sym} 2880 1050 0 0 {name=l57_c0_3 lab=X}
+C {devices/lab_pin.sym} 2880 1110 0 0 {name=l57_c1_3 lab=CRF}
+T {CR_3: replica of CC_3, unit 3 of 4, from VDDA (through MSR) into the diode MX: while the supply ramps, OUT = PG follows VDDA and CC feeds Cc dVDDA/dt into TRIMP; CR feeds the same current into MX, which MY sinks from TRIMP again, so the pair needs no input error to supply it (VREF 0.51% off with a 1 ms ramp at -40 C without it: review R16, doc/failures.md); outside the loop, so the phase margin keeps (into TRIMN it cost 13 degrees)} 2920 1060 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2880 1200 0 0 {name=CR_4 spiceprefix=X model=cap_mim_m3_1 W=27.3 L=27.3 MF=1}
+C {devices/lab_pin.sym} 2880 1170 0 0 {name=l57_c0_4 lab=X}
+C {devices/lab_pin.sym} 2880 1230 0 0 {name=l57_c1_4 lab=CRF}
+T {CR_4: replica of CC_4, unit 4 of 4, from VDDA (through MSR) into the diode MX: while the supply ramps, OUT = PG follows VDDA and CC feeds Cc dVDDA/dt into TRIMP; CR feeds the same current into MX, which MY sinks from TRIMP again, so the pair needs no input error to supply it (VREF 0.51% off with a 1 ms ramp at -40 C without it: review R16, doc/failures.md); outside the loop, so the phase margin keeps (into TRIMN it cost 13 degrees)} 2920 1180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2880 0 0 0 {name=MSR spiceprefix=X model=pfet_01v8 W=0.42 L=0.35}
+C {devices/lab_pin.sym} 2900 -30 0 0 {name=l58_S lab=VDDA}
+C {devices/lab_pin.sym} 2860 0 0 1 {name=l58_G lab=CMP}
+C {devices/lab_pin.sym} 2900 30 0 0 {name=l58_D lab=CRF}
+C {devices/lab_pin.sym} 2900 0 0 0 {name=l58_B lab=VDDA}
+T {MSR: CR's switch at the VDDA end, open in CMP as CC's is (MSC): in compare mode there is no Cc current to cancel, and CR would feed the ramp's current into the comparison; both plates then float with their run-mode charge, and their kicks at the release cancel through the mirror; W 0.42, L 0.35 so that it leaks little into the floating plate while held off in CMP (review R24)} 2920 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3240 0 0 0 {name=MBX spiceprefix=X model=pfet_01v8 W=1 L=16 nf=1 mult=1}
+C {devices/lab_pin.sym} 3260 -30 0 0 {name=l_MBX_S lab=VDDA}
+C {devices/lab_pin.sym} 3220 0 0 1 {name=l_MBX_G lab=PG}
+C {devices/lab_pin.sym} 3260 30 0 0 {name=l_MBX_D lab=X}
+C {devices/lab_pin.sym} 3260 0 0 0 {name=l_MBX_B lab=VDDA}
+T {MBX: bias of the ramp mirror, a narrow PG-family copy (about 80 nA at tt): keeps MX out of its zero-current state, so its current follows CR's within a few us (with no bias the tail decays as 1/t and left 1.6 LSB after the ramp)} 3280 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3240 120 0 0 {name=MX spiceprefix=X model=nfet_01v8 W=2 L=8 nf=1 mult=1}
+C {devices/lab_pin.sym} 3260 90 0 0 {name=l_MX_D lab=X}
+C {devices/lab_pin.sym} 3220 120 0 1 {name=l_MX_G lab=X}
+C {devices/lab_pin.sym} 3260 150 0 0 {name=l_MX_S lab=VSSA}
+C {devices/lab_pin.sym} 3260 120 0 0 {name=l_MX_B lab=VSSA}
+T {MX: ramp mirror's diode, weak inversion; W2/L8 for matching with MY} 3280 100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3240 240 0 0 {name=MY spiceprefix=X model=nfet_01v8 W=2 L=8 nf=1 mult=1}
+C {devices/lab_pin.sym} 3260 210 0 0 {name=l_MY_D lab=TRIMP}
+C {devices/lab_pin.sym} 3220 240 0 1 {name=l_MY_G lab=X}
+C {devices/lab_pin.sym} 3260 270 0 0 {name=l_MY_S lab=VSSA}
+C {devices/lab_pin.sym} 3260 240 0 0 {name=l_MY_B lab=VSSA}
+T {MY: ramp mirror's output: sinks MBX's bias plus CR's ramp current from TRIMP} 3280 220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3600 0 0 0 {name=MBX2 spiceprefix=X model=pfet_01v8 W=1 L=16 nf=1 mult=1}
+C {devices/lab_pin.sym} 3620 -30 0 0 {name=l_MBX2_S lab=VDDA}
+C {devices/lab_pin.sym} 3580 0 0 1 {name=l_MBX2_G lab=PG}
+C {devices/lab_pin.sym} 3620 30 0 0 {name=l_MBX2_D lab=X2}
+C {devices/lab_pin.sym} 3620 0 0 0 {name=l_MBX2_B lab=VDDA}
+T {MBX2: bias of the balancing diode, equal to MBX} 3640 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3600 120 0 0 {name=MX2 spiceprefix=X model=nfet_01v8 W=2 L=8 nf=1 mult=1}
+C {devices/lab_pin.sym} 3620 90 0 0 {name=l_MX2_D lab=X2}
+C {devices/lab_pin.sym} 3580 120 0 1 {name=l_MX2_G lab=X2}
+C {devices/lab_pin.sym} 3620 150 0 0 {name=l_MX2_S lab=VSSA}
+C {devices/lab_pin.sym} 3620 120 0 0 {name=l_MX2_B lab=VSSA}
+T {MX2: balancing diode, equal to MX} 3640 100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3600 240 0 0 {name=MY2 spiceprefix=X model=nfet_01v8 W=2 L=8 nf=1 mult=1}
+C {devices/lab_pin.sym} 3620 210 0 0 {name=l_MY2_D lab=TRIMN}
+C {devices/lab_pin.sym} 3580 240 0 1 {name=l_MY2_G lab=X2}
+C {devices/lab_pin.sym} 3620 270 0 0 {name=l_MY2_S lab=VSSA}
+C {devices/lab_pin.sym} 3620 240 0 0 {name=l_MY2_B lab=VSSA}
+T {MY2: sinks the same bias from TRIMN as MY does from TRIMP, so the first stage stays balanced; what mismatch leaves is a static offset, the same in CMP and run mode, which the trim removes} 3640 220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2520 0 0 0 {name=MSC spiceprefix=X model=nfet_01v8 W=0.42 L=0.15}
 C {devices/lab_pin.sym} 2540 -30 0 0 {name=l56_D lab=OUT}
 C {devices/lab_pin.sym} 2500 0 0 1 {name=l56_G lab=CMPB}

@@ -101,9 +101,15 @@ C {devices/lab_pin.sym} 340 840 0 1 {name=l15_G lab=B}
 C {devices/lab_pin.sym} 380 870 0 0 {name=l15_S lab=VSSA}
 C {devices/lab_pin.sym} 380 840 0 0 {name=l15_B lab=VSSA}
 T {MNI: inverter pull-down, holds G at 0 V when running} 400 820 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 720 0 0 0 {name=MINJ spiceprefix=X model=nfet_01v8 W=1 L=8 nf=1 mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 720 0 0 0 {name=MINJ_1 spiceprefix=X model=nfet_01v8 W=0.42 L=16 nf=1 mult=1}
 C {devices/lab_pin.sym} 740 -30 0 0 {name=l16_D lab=PG}
 C {devices/lab_pin.sym} 700 0 0 1 {name=l16_G lab=G}
-C {devices/lab_pin.sym} 740 30 0 0 {name=l16_S lab=VSSA}
+C {devices/lab_pin.sym} 740 30 0 0 {name=l16_S lab=NI}
 C {devices/lab_pin.sym} 740 0 0 0 {name=l16_B lab=VSSA}
-T {MINJ: injector, 17-22 uA with G at VDDA over corners (no capacitor: DC only); off, it leaks 0.08 nA into PG at ff_hot} 760 -20 0 0 0.2 0.2 {}
+T {MINJ_1: injector, upper of two W0.42/L16 in series (L 32 in all): 2.5-3.7 uA with G at VDDA, about the core's own current, so PG falls at about 0.2 V/us and the core cannot overshoot far before the sense lets go. The single W1/L8 device (17-22 uA) kicked the core to 3.5x its current at ss, 1.98 V, -40 C with a 1 us ramp; the OTA's recovery then undershot below the sense threshold and the injector fired again every 2.5 us (review R15; doc/failures.md)} 760 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 720 120 0 0 {name=MINJ_2 spiceprefix=X model=nfet_01v8 W=0.42 L=16 nf=1 mult=1}
+C {devices/lab_pin.sym} 740 90 0 0 {name=l17_D lab=NI}
+C {devices/lab_pin.sym} 700 120 0 1 {name=l17_G lab=G}
+C {devices/lab_pin.sym} 740 150 0 0 {name=l17_S lab=VSSA}
+C {devices/lab_pin.sym} 740 120 0 0 {name=l17_B lab=VSSA}
+T {MINJ_2: injector, lower of the two (see MINJ_1); off, the stack leaks less than the single device did (0.08 nA at ff_hot)} 760 100 0 0 0.2 0.2 {}

@@ -423,12 +423,12 @@ C {devices/lab_pin.sym} 2860 360 0 1 {name=l67_G lab=ND2}
 C {devices/lab_pin.sym} 2900 390 0 0 {name=l67_S lab=VSSA}
 C {devices/lab_pin.sym} 2900 360 0 0 {name=l67_B lab=VSSA}
 T {MU5_32: bit 5 unit 32 of 32: W2/L16 (32 um2): about 2% current sigma in weak inversion, DNL below 0.25 LSB in 10 mismatch seeds at tt} 2920 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2880 480 0 0 {name=MIP0 spiceprefix=X model=pfet_01v8 W=0.42 L=0.15}
+C {sky130_fd_pr/pfet_01v8.sym} 2880 480 0 0 {name=MIP0 spiceprefix=X model=pfet_01v8 W=0.42 L=0.35}
 C {devices/lab_pin.sym} 2900 510 0 0 {name=l68_D lab=D0B}
 C {devices/lab_pin.sym} 2860 480 0 1 {name=l68_G lab=D0}
 C {devices/lab_pin.sym} 2900 450 0 0 {name=l68_S lab=VDDA}
 C {devices/lab_pin.sym} 2900 480 0 0 {name=l68_B lab=VDDA}
-T {MIP0: bit 0 inverter, minimum size (logic at 0/VDDA)} 2920 460 0 0 0.2 0.2 {}
+T {MIP0: bit 0 inverter; L 0.35 um as this PMOS is held off in run mode while its bit is 1 (at L 0.15 about 24 nA each at ff_hot, 85 C: review R24)} 2920 460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2880 600 0 0 {name=MIN0 spiceprefix=X model=nfet_01v8 W=0.42 L=0.15}
 C {devices/lab_pin.sym} 2900 570 0 0 {name=l69_D lab=D0B}
 C {devices/lab_pin.sym} 2860 600 0 1 {name=l69_G lab=D0}
@@ -447,12 +447,12 @@ C {devices/lab_pin.sym} 2860 840 0 1 {name=l71_G lab=D0B}
 C {devices/lab_pin.sym} 2900 870 0 0 {name=l71_S lab=U0}
 C {devices/lab_pin.sym} 2900 840 0 0 {name=l71_B lab=VSSA}
 T {MSN0: bit 0 steering switch to OUTN (D0=0)} 2920 820 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3240 0 0 0 {name=MIP1 spiceprefix=X model=pfet_01v8 W=0.42 L=0.15}
+C {sky130_fd_pr/pfet_01v8.sym} 3240 0 0 0 {name=MIP1 spiceprefix=X model=pfet_01v8 W=0.42 L=0.35}
 C {devices/lab_pin.sym} 3260 30 0 0 {name=l72_D lab=D1B}
 C {devices/lab_pin.sym} 3220 0 0 1 {name=l72_G lab=D1}
 C {devices/lab_pin.sym} 3260 -30 0 0 {name=l72_S lab=VDDA}
 C {devices/lab_pin.sym} 3260 0 0 0 {name=l72_B lab=VDDA}
-T {MIP1: bit 1 inverter, minimum size (logic at 0/VDDA)} 3280 -20 0 0 0.2 0.2 {}
+T {MIP1: bit 1 inverter; L 0.35 um as this PMOS is held off in run mode while its bit is 1 (at L 0.15 about 24 nA each at ff_hot, 85 C: review R24)} 3280 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3240 120 0 0 {name=MIN1 spiceprefix=X model=nfet_01v8 W=0.42 L=0.15}
 C {devices/lab_pin.sym} 3260 90 0 0 {name=l73_D lab=D1B}
 C {devices/lab_pin.sym} 3220 120 0 1 {name=l73_G lab=D1}
@@ -471,12 +471,12 @@ C {devices/lab_pin.sym} 3220 360 0 1 {name=l75_G lab=D1B}
 C {devices/lab_pin.sym} 3260 390 0 0 {name=l75_S lab=U1}
 C {devices/lab_pin.sym} 3260 360 0 0 {name=l75_B lab=VSSA}
 T {MSN1: bit 1 steering switch to OUTN (D1=0)} 3280 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3240 480 0 0 {name=MIP2 spiceprefix=X model=pfet_01v8 W=0.42 L=0.15}
+C {sky130_fd_pr/pfet_01v8.sym} 3240 480 0 0 {name=MIP2 spiceprefix=X model=pfet_01v8 W=0.42 L=0.35}
 C {devices/lab_pin.sym} 3260 510 0 0 {name=l76_D lab=D2B}
 C {devices/lab_pin.sym} 3220 480 0 1 {name=l76_G lab=D2}
 C {devices/lab_pin.sym} 3260 450 0 0 {name=l76_S lab=VDDA}
 C {devices/lab_pin.sym} 3260 480 0 0 {name=l76_B lab=VDDA}
-T {MIP2: bit 2 inverter, minimum size (logic at 0/VDDA)} 3280 460 0 0 0.2 0.2 {}
+T {MIP2: bit 2 inverter; L 0.35 um as this PMOS is held off in run mode while its bit is 1 (at L 0.15 about 24 nA each at ff_hot, 85 C: review R24)} 3280 460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3240 600 0 0 {name=MIN2 spiceprefix=X model=nfet_01v8 W=0.42 L=0.15}
 C {devices/lab_pin.sym} 3260 570 0 0 {name=l77_D lab=D2B}
 C {devices/lab_pin.sym} 3220 600 0 1 {name=l77_G lab=D2}
@@ -495,12 +495,12 @@ C {devices/lab_pin.sym} 3220 840 0 1 {name=l79_G lab=D2B}
 C {devices/lab_pin.sym} 3260 870 0 0 {name=l79_S lab=U2}
 C {devices/lab_pin.sym} 3260 840 0 0 {name=l79_B lab=VSSA}
 T {MSN2: bit 2 steering switch to OUTN (D2=0)} 3280 820 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3600 0 0 0 {name=MIP3 spiceprefix=X model=pfet_01v8 W=0.42 L=0.15}
+C {sky130_fd_pr/pfet_01v8.sym} 3600 0 0 0 {name=MIP3 spiceprefix=X model=pfet_01v8 W=0.42 L=0.35}
 C {devices/lab_pin.sym} 3620 30 0 0 {name=l80_D lab=D3B}
 C {devices/lab_pin.sym} 3580 0 0 1 {name=l80_G lab=D3}
 C {devices/lab_pin.sym} 3620 -30 0 0 {name=l80_S lab=VDDA}
 C {devices/lab_pin.sym} 3620 0 0 0 {name=l80_B lab=VDDA}
-T {MIP3: bit 3 inverter, minimum size (logic at 0/VDDA)} 3640 -20 0 0 0.2 0.2 {}
+T {MIP3: bit 3 inverter; L 0.35 um as this PMOS is held off in run mode while its bit is 1 (at L 0.15 about 24 nA each at ff_hot, 85 C: review R24)} 3640 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3600 120 0 0 {name=MIN3 spiceprefix=X model=nfet_01v8 W=0.42 L=0.15}
 C {devices/lab_pin.sym} 3620 90 0 0 {name=l81_D lab=D3B}
 C {devices/lab_pin.sym} 3580 120 0 1 {name=l81_G lab=D3}
@@ -519,12 +519,12 @@ C {devices/lab_pin.sym} 3580 360 0 1 {name=l83_G lab=D3B}
 C {devices/lab_pin.sym} 3620 390 0 0 {name=l83_S lab=U3}
 C {devices/lab_pin.sym} 3620 360 0 0 {name=l83_B lab=VSSA}
 T {MSN3: bit 3 steering switch to OUTN (D3=0)} 3640 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3600 480 0 0 {name=MIP4 spiceprefix=X model=pfet_01v8 W=0.42 L=0.15}
+C {sky130_fd_pr/pfet_01v8.sym} 3600 480 0 0 {name=MIP4 spiceprefix=X model=pfet_01v8 W=0.42 L=0.35}
 C {devices/lab_pin.sym} 3620 510 0 0 {name=l84_D lab=D4B}
 C {devices/lab_pin.sym} 3580 480 0 1 {name=l84_G lab=D4}
 C {devices/lab_pin.sym} 3620 450 0 0 {name=l84_S lab=VDDA}
 C {devices/lab_pin.sym} 3620 480 0 0 {name=l84_B lab=VDDA}
-T {MIP4: bit 4 inverter, minimum size (logic at 0/VDDA)} 3640 460 0 0 0.2 0.2 {}
+T {MIP4: bit 4 inverter; L 0.35 um as this PMOS is held off in run mode while its bit is 1 (at L 0.15 about 24 nA each at ff_hot, 85 C: review R24)} 3640 460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3600 600 0 0 {name=MIN4 spiceprefix=X model=nfet_01v8 W=0.42 L=0.15}
 C {devices/lab_pin.sym} 3620 570 0 0 {name=l85_D lab=D4B}
 C {devices/lab_pin.sym} 3580 600 0 1 {name=l85_G lab=D4}
@@ -543,12 +543,12 @@ C {devices/lab_pin.sym} 3580 840 0 1 {name=l87_G lab=D4B}
 C {devices/lab_pin.sym} 3620 870 0 0 {name=l87_S lab=U4}
 C {devices/lab_pin.sym} 3620 840 0 0 {name=l87_B lab=VSSA}
 T {MSN4: bit 4 steering switch to OUTN (D4=0)} 3640 820 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3960 0 0 0 {name=MIP5 spiceprefix=X model=pfet_01v8 W=0.42 L=0.15}
+C {sky130_fd_pr/pfet_01v8.sym} 3960 0 0 0 {name=MIP5 spiceprefix=X model=pfet_01v8 W=0.42 L=0.35}
 C {devices/lab_pin.sym} 3980 30 0 0 {name=l88_D lab=D5B}
 C {devices/lab_pin.sym} 3940 0 0 1 {name=l88_G lab=D5}
 C {devices/lab_pin.sym} 3980 -30 0 0 {name=l88_S lab=VDDA}
 C {devices/lab_pin.sym} 3980 0 0 0 {name=l88_B lab=VDDA}
-T {MIP5: bit 5 inverter, minimum size (logic at 0/VDDA)} 4000 -20 0 0 0.2 0.2 {}
+T {MIP5: bit 5 inverter; L 0.35 um as this PMOS is held off in run mode while its bit is 1 (at L 0.15 about 24 nA each at ff_hot, 85 C: review R24)} 4000 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3960 120 0 0 {name=MIN5 spiceprefix=X model=nfet_01v8 W=0.42 L=0.15}
 C {devices/lab_pin.sym} 3980 90 0 0 {name=l89_D lab=D5B}
 C {devices/lab_pin.sym} 3940 120 0 1 {name=l89_G lab=D5}
