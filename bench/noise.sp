@@ -1,12 +1,16 @@
 sievetrimref noise: integrated output noise at VREF from 1 kHz to 1 MHz, run mode, mid code
 * Bench "noise" (architecture.md; review R8). KLU breaks .noise, so the deck uses the sparse solver.
-* ngspice gives res_xhigh_po no noise (its body is a voltage-dependent behavioural resistor) and no
-* temperature coefficient, so Rf's 4kTR is added here explicitly: a side copy of out_filter gives Rf (1 mV
-* across it) and the pole (2 pF load, as at VREF); the card's body coefficients (models_resistors.spice,
-* res_xhigh_po: tc1 = -1.47e-3 - 5e-7 rs with rs = 2000 ohm/sq, tc2 = 2.7e-6, tnom = 25) put both at
-* the run's temperature; Rf's noise at VREF is 4kTR low-passed by that pole:
+* ngspice gives res_xhigh_po no noise (its body is a voltage-dependent behavioural resistor) and drops
+* its body's temperature coefficient (review R8, R23). A side copy of out_filter gives Rf (1 mV across
+* it) and ngspice's pole fp_ng (2 pF load, as at VREF); the card's body coefficients
+* (models_resistors.spice, .model resbody: tc1 = -1.47e-3 - 5e-7 rs with rs the corner's sheet
+* resistance, tc2 = 2.7e-6, tnom = 25) give kt = Rf(T)/Rf(25 C), so Rf = kt Rf_ng and the true pole is
+* fp = fp_ng/kt. Every noise source that ngspice counts lies before the filter but the few at VREF
+* itself, so its density is corrected by the pole's move, abs((1 + j f/fp_ng)/(1 + j f/fp))^2, before it
+* is integrated from 1 kHz to 1 MHz (trapezoids on the analysis' points); Rf's own 4kTR is added:
 *   vn_rf^2 = 4 k T Rf fp (atan(1 MHz/fp) - atan(1 kHz/fp))
-*   vn_sim_uvrms  what ngspice integrates (every device but Rf)
+*   vn_ng_uvrms   what ngspice integrates (every device but Rf, ngspice's pole)
+*   vn_sim_uvrms  the same density with the pole corrected
 *   vn_rf_uvrms   Rf's share, computed here;  vn_uvrms = sqrt(vn_sim^2 + vn_rf^2), the row's figure
 *   rf_mohm, fp_hz Rf and the filter pole at this corner and temperature (card coefficients applied)
 * bench/noise_post.py reads the per-device integrals the deck writes and prints flicker_pct (the share
@@ -24,8 +28,9 @@ VFR_OUT fr_out 0 DC 1.199
 xfp vdda 0 fp_in fp_out 0 out_filter
 VFP_IN  fp_in  0 DC 1.2 AC 1
 CFP fp_out 0 2p
-* the circuit's temperature, as a voltage
+* the circuit's temperature, as a voltage, and the corner's sheet resistance of res_xhigh_po
 BTEMP tnode 0 V=temper
+.csparam c_rs={sw_sky130_fd_pr__res_xhigh_po_rs}
 .control
 op
 let icore = i(v.xdut.xana.vprobe_core)
@@ -41,22 +46,39 @@ end
 let tc = v(tnode)
 let rf0 = 1m/abs(i(vfr_out))
 let dt = tc - 25
-let kt = 1 + (-1.47e-3 - 5e-7*2000)*dt + 2.7e-6*dt*dt
+let kt = 1 + (-1.47e-3 - 5e-7*$&c_rs)*dt + 2.7e-6*dt*dt
 let rf = rf0*kt
 ac dec 40 10 100k
 let hmag = mag(v(fp_out))
 meas ac fp0 when hmag=0.70710678 fall=1
 noise v(vref) VDDA dec 20 1k 1meg 1
+* the density with the pole corrected, integrated by trapezoids
+setplot noise1
+let fp_ng = ac1.fp0
+let fp_hz = fp_ng/op1.kt
+let f = frequency
+let g2 = (1 + (f/fp_ng)^2)/(1 + (f/fp_hz)^2)
+let s2 = onoise_spectrum^2*g2
+let nf = length(f)
+let acc = 0
+let k = 1
+while k lt nf
+  let acc = acc + 0.5*(s2[k] + s2[k-1])*(f[k] - f[k-1])
+  let k = k + 1
+end
+let vn_sim_uvrms = sqrt(acc)*1e6
 setplot noise2
-let fp_hz = ac1.fp0/op1.kt
 let rf = op1.rf
-let vn_rf2 = 4*1.380649e-23*(op1.tc + 273.15)*rf*fp_hz*(atan(1e6/fp_hz) - atan(1e3/fp_hz))
-let vn_sim_uvrms = onoise_total*1e6
+let vn_rf2 = 4*1.380649e-23*(op1.tc + 273.15)*rf*noise1.fp_hz*(atan(1e6/noise1.fp_hz) - atan(1e3/noise1.fp_hz))
+let vn_ng_uvrms = onoise_total*1e6
+let vn_sim_uvrms = noise1.vn_sim_uvrms
 let vn_rf_uvrms = sqrt(vn_rf2)*1e6
 let vn_uvrms = sqrt(vn_sim_uvrms^2 + vn_rf_uvrms^2)
 let rf_mohm = rf/1e6
+let fp_hz = noise1.fp_hz
 set filetype=ascii
 write noise2.raw
+echo "vn_ng_uvrms = $&vn_ng_uvrms"
 echo "vn_sim_uvrms = $&vn_sim_uvrms"
 echo "vn_rf_uvrms = $&vn_rf_uvrms"
 echo "vn_uvrms = $&vn_uvrms"

@@ -29,7 +29,7 @@ snap internal
 proc R {layer x0 y0 x1 y1} {
     if {$x0 > $x1} {set t $x0; set x0 $x1; set x1 $t}
     if {$y0 > $y1} {set t $y0; set y0 $y1; set y1 $t}
-    box ${x0}um ${y0}um ${x1}um ${y1}um
+    box values ${x0}um ${y0}um ${x1}um ${y1}um
     paint $layer
 }
 # horizontal and vertical wires of width w
@@ -81,8 +81,7 @@ proc tapring {diff cont x0 y0 x1 y1} {
 }
 # one device definition from the kit's generator (placed once, used through getcell)
 proc makedef {gen args} {
-    set before [cellname list children [cellname list self]]
-    box 0 0 0 0
+    box values 0 0 0 0
     magic::gencell sky130::$gen [string map {sky130_fd_pr__ x} $gen] {*}$args
     select cell [string map {sky130_fd_pr__ x} $gen]
     delete
@@ -96,7 +95,7 @@ set knowndefs {}
 # place an instance of def with its centre at (cx, cy); rot 1 turns it by 90 degrees
 proc place {def cx cy {rot 0}} {
     select clear
-    box 0 0 0 0
+    box values 0 0 0 0
     set inst [getcell $def]
     select cell $inst
     if {$rot} { rotate 90 }
@@ -118,6 +117,7 @@ set PNP  sky130_fd_pr__rf_pnp_05v5_W3p40L3p40
 # Unit pads (metal1, from the generator): x cx +-1.405, y cy +- [18.475, 20.52]. Inside each pad the
 # outer track (Y_OUT) carries R2's bridges over R1 units (metal2), the inner one (Y_IN) R1's via stacks
 # and R1's metal3 tracks.
+# Pitch 3.6: 0.75 um between units (the generator's own arrays keep 0.48), and metal1 fills between pads.
 set PR 3.6; set XR 3.0; set YRC 25.0; set Y_IN 19.0; set Y_OUT 20.05
 proc xs {s} { return [expr {$::XR + $::PR*$s}] }
 set r1k {6 16 26 36 46}
@@ -163,6 +163,8 @@ foreach side {1 -1} {
 # ================================================================ mirror
 # pfet unit (generator): source contact metal1 x cx-8.26..-8.03, drain cx+8.03..8.26, y +-2.0; gate
 # strips metal1 y +-[2.205, 2.435], x +-7.98. Source on the left, drain on the right, for every unit.
+# Pitch 5.6 in a column (0.63 um between the units' gate poly, room for the metal1 gate links); columns
+# 21.5 apart: the VDDA spine (metal2) left of each column, its three drain buses (metal3) right of it.
 set YM 63.0; set PM 5.6
 set mcols {12.0 33.5 55.0 76.5}
 set mpattern {dummy D1 D2 VREF VREF D2 D1 dummy}
@@ -224,7 +226,7 @@ proc qy {j} { return [expr {$::YP + $::PP*$j}] }
 for {set j 0} {$j < 5} {incr j} {
     for {set i 0} {$i < 6} {incr i} {
         select clear
-        box [qx $i]um [qy $j]um [qx $i]um [qy $j]um
+        box values [qx $i]um [qy $j]um [qx $i]um [qy $j]um
         getcell $PNP
         select clear
         set x0 [qx $i]; set y0 [qy $j]
@@ -272,6 +274,7 @@ foreach i {1 3} {
 ev2 [qex 2] [qey 2]; ev2 [qex 4] [qey 2]
 
 # ================================================================ RS array (RS1, RS2), units turned to lie along x
+# Pitch 1.6: 0.91 um between units.
 set XRSC 153.0; set YRS 96.0; set PRS 1.6
 set rsw [expr {$XRSC-55.75}]; set rse [expr {$XRSC+55.75}]
 proc yrs {j} { return [expr {$::YRS + $::PRS*$j}] }
@@ -348,7 +351,7 @@ wv metal1 [expr {$pxl+0.1}] $pyt $SYB 0.6
 
 # ================================================================ ports, labelled on metal in the top cell
 proc addport {name layer x y} {
-    box ${x}um ${y}um ${x}um ${y}um
+    box values ${x}um ${y}um ${x}um ${y}um
     label $name c $layer
     port make
 }

@@ -10,9 +10,10 @@
 #   L1   NMOS load, upper row  A B B A between dummies   LVS merges them back to W18 a side)
 #   PAIR lvt PMOS pair in its own n-well NW: upper row A B B A, lower row B A A B (units of W500,
 #        20 fingers of 25 um, as the schematic's nf=20), nf=2 dummies at each row end tied to NW,
-#        the NW follower MFW beside it; n-tap strips above and below tie the well to NW
-#   P1   PMOS tail (MT/MTC), PB mirror, PB2 diodes, MNW, MPC, just above the pair (VDDA well)
-#   P2   second-stage load M6, PG-family units MB, PC diode, CR switch MSR, ramp biases MBX, MBX2
+#        the NW follower MFW beside it; n-tap strips above and below each row tie the well to NW
+#   P1   PMOS tail (MT/MTC), PB mirror, PB2 diodes, MNW, MPC, second-stage load M6, just above the
+#        pair (VDDA well)
+#   P2   the short PMOS: PG-family units MB, PC diode, CR switch MSR, ramp biases MBX, MBX2
 #   CAP  RZ, then Cc as a 2x2 of MIM units (CC_1..4), the replica group CR_1..4 as a 2x2 to its right
 # Every device terminal rises in metal 2 to a metal-3 track in the channel above its row; a track
 # whose net leaves the row runs left to that net's spine column.
@@ -157,7 +158,7 @@ proc terms {type cx cy w l jog} {
 }
 
 # A generic row: devices {name type w l {D G S} ?jog?} left to right from x0 with bottoms at yb,
-# a tap strip below (tied to the body net's column), a channel above. Returns {xend ytop rowtop}.
+# tap strips below and above (tied to the body net's column), a channel above. Returns {xend ytop rowtop}.
 proc row {c kind x0 yb devs {gap 1.5}} {
     set x $x0
     set rowtop $yb
@@ -178,9 +179,14 @@ proc row {c kind x0 yb devs {gap 1.5}} {
     sp_m1 $body [expr {$x0 - 0.5}] $yt
     set nets {}
     foreach s $stubs { set n [lindex $s 0]; if {[lsearch -exact $nets $n] < 0} { lappend nets $n } }
-    set ytop [chan $c [expr {$rowtop + 1.2}] $nets]
+    # a second tap strip above the row (latch-up rules: no diffusion 15 um or more from a tap)
+    set ytt [expr {$rowtop + 0.8}]
+    tap $kind [expr {$x0 - 0.5}] [expr {$xend + 0.5}] $ytt
+    sp_m1 $body [expr {$x0 - 0.5}] $ytt
+    set ytop [chan $c [expr {$rowtop + 2.0}] $nets]
     foreach s $stubs { stub $c {*}$s }
     chan_done $c
+    puts "row $c: x $x0 .. $xend, y $yb .. $rowtop, channel top $ytop"
     return [list $xend $ytop $rowtop]
 }
 
@@ -236,9 +242,10 @@ set pw 25.0
 set pl 1.0
 set pnf 20
 set pitch 1.29
-set ytapB [expr {$ytop + 2.5 + 0.8}]             ;# n-tap strip under the lower row
-set yDtop [chan PD2 [expr {$ytapB + 1.2}] {TRIMP TRIMN}]
-set yb2 [expr {$yDtop + 1.2}]
+set yD2 [expr {$ytop + 3.5}]
+set yDtop [chan PD2 $yD2 {TRIMP TRIMN}]
+set ytapB [expr {$yDtop + 1.2}]                  ;# n-tap strip right under the lower row
+set yb2 [expr {$ytapB + 0.8}]
 
 proc pair_row {r yb order gchan dchan} {
     global XB plv pw pl pnf pitch
@@ -263,12 +270,14 @@ set ord1 {{xMID1 D} {xMIA1 A} {xMIB1 B} {xMIB2 B} {xMIA2 A} {xMID2 D}}
 set r2 [pair_row 2 $yb2 $ord2 PG2 PD2]
 set uh [expr {[lindex $r2 1 7] - [lindex $r2 1 5]}]
 set yr2top [expr {$yb2 + $uh}]
-set yGtop [chan PG2 [expr {$yr2top + 1.0}] {INP INN}]
+set ytapM2 [expr {$yr2top + 0.8}]                ;# n-taps right over the lower row
+set yGtop [chan PG2 [expr {$ytapM2 + 1.2}] {INP INN}]
 set yDtop1 [chan PD1 [expr {$yGtop + 1.0}] {TRIMP TRIMN}]
-set yb1 [expr {$yDtop1 + 1.2}]
+set ytapM1 [expr {$yDtop1 + 1.2}]                ;# and right under the upper row
+set yb1 [expr {$ytapM1 + 0.8}]
 set r1 [pair_row 1 $yb1 $ord1 PG1 PD1]
 set yr1top [expr {$yb1 + $uh}]
-set ytapT [expr {$yr1top + 1.0}]
+set ytapT [expr {$yr1top + 0.8}]
 set yG1 [chan PG1 [expr {$ytapT + 1.2}] {INP INN VSSA NW}]
 
 proc pair_wire {units gchan dchan ytap} {
@@ -322,11 +331,11 @@ chan_done PD2
 chan_done PG2
 chan_done PD1
 chan_done PG1
-tap n [expr {$XB + 0.2}] $xpr $ytapB
-tap n [expr {$XB + 0.2}] $xpr $ytapT
-sp_m1 NW [expr {$XB + 0.2}] $ytapB
-sp_m1 NW [expr {$XB + 0.2}] $ytapT
-pr nwell [expr {$XB - 0.6}] [expr {$ytapB - 1.0}] [expr {$xpr + 1.0}] [expr {$ytapT + 1.0}]
+foreach yt [list $ytapB $ytapM2 $ytapM1 $ytapT] {
+    tap n [expr {$XB + 0.2}] $xpr $yt
+    sp_m1 NW [expr {$XB + 0.2}] $yt
+}
+pr nwell [expr {$XB - 0.6}] [expr {$ytapB - 0.8}] [expr {$xpr + 1.0}] [expr {$ytapT + 0.8}]
 set xmax [expr {max($xmax,$xpr)}]
 
 # ------------------------------------------------------------------ P1, P2: PMOS in the VDDA well
@@ -342,21 +351,21 @@ lassign [row P1 n $XB $y [list \
     [list xMPB2  $pf8 16 2 {PS PB VDDA}]   [list xMPBC2 $pf8 16 1 {PB PC PS}] \
     [list xMT4   $pf8 16 2 {TS PB VDDA}]   [list xMTC4  $pf8 16 1 {TAIL PC TS}] \
     [list xMT5   $pf8 16 2 {TS PB VDDA}]   [list xMTC5  $pf8 16 1 {TAIL PC TS}] \
-   ]] xe1 ytop1 rt1
-set y [expr {$ytop1 + 2.5}]
-lassign [row P2 n $XB $y [list \
     [list xM6_1 $pf8 16 2 {OUT PB2 VDDA}] [list xM6_2 $pf8 16 2 {OUT PB2 VDDA}] \
     [list xM6_3 $pf8 16 2 {OUT PB2 VDDA}] [list xM6_4 $pf8 16 2 {OUT PB2 VDDA}] \
     [list xM6_5 $pf8 16 2 {OUT PB2 VDDA}] [list xM6_6 $pf8 16 2 {OUT PB2 VDDA}] \
     [list xM6_7 $pf8 16 2 {OUT PB2 VDDA}] \
+   ]] xe1 ytop1 rt1
+set y [expr {$ytop1 + 2.5}]
+lassign [row P2 n $XB $y [list \
     [list xMB1 $pf8 4 16 {NB PG VDDA}] [list xMB2 $pf8 4 16 {NB PG VDDA}] \
     [list xMB3 $pf8 4 16 {NCAS PG VDDA}] [list xMPCB $pf8 1 6 {PC PC VDDA}] \
     [list xMSR $pf8 0.42 0.35 {CRF CMP VDDA} 1] \
     [list xMBX $pf8 1 16 {X PG VDDA}] [list xMBX2 $pf8 1 16 {X2 PG VDDA}] \
    ]] xe2 ytop2 rt2
 set xmx [expr {max($xe1,$xe2)}]
-pr nwell [expr {$XB - 1.5}] [expr {$yP0}] [expr {$xmx + 1.5}] [expr {$rt1 + 0.5}]
-pr nwell [expr {$XB - 1.5}] [expr {$ytop1 + 2.5 - 1.7}] [expr {$xmx + 1.5}] [expr {$rt2 + 0.5}]
+pr nwell [expr {$XB - 1.5}] [expr {$yP0}] [expr {$xe1 + 1.5}] [expr {$rt1 + 1.4}]
+pr nwell [expr {$XB - 1.5}] [expr {$ytop1 + 2.5 - 1.7}] [expr {$xe2 + 1.5}] [expr {$rt2 + 1.4}]
 set xmax [expr {max($xmax,$xmx)}]
 
 # ------------------------------------------------------------------ CAP: RZ, Cc (2x2 MIM), room for CR
