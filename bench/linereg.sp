@@ -2,7 +2,12 @@ sievetrimref linereg: line regulation over 1.62 to 1.98 V, loop closed, code hel
 * Bench "linereg" (architecture.md): the supply swept from 1.62 to 1.98 V by the bench itself (the
 * locked row's reason), code at mid-scale unless the row sets `code` (review R3: codes 0 and 63 too).
 *   line_mv_per_v  abs(VREF(1.98) - VREF(1.62)) / 0.36 V
-*   i31_lo, i31_hi I(M3)/I(M1) at 1.62 and 1.98 V; i31_pct_per_v their change in %/V (review R3)
+*   i31_pct_per_v  change of I(M3)/I(M1) over the sweep in %/V (review R3). The branch currents are read
+*                  from nets, not devices, so the figure holds on the extracted core too (whose devices
+*                  are renumbered): I1 = (v(D1) - v(VA))/RS1 and I3 = (v(VREF_CORE) - v(E3))/R2, D1 and
+*                  E3 being labelled inner nets of bgr_core. RS1/R2 is a constant of the sweep (the
+*                  resistors' ends move by millivolts), so the ratio of the two drops changes as I3/I1
+*                  does, and its relative change is the figure.
 .include spice/sievetrimref_analog.spice
 .include bench/run_mode.inc
 .param code=32
@@ -10,11 +15,8 @@ VDDA vdda 0 {vdd}
 xdut vdda vref run_mode code={code}
 CLOAD vref 0 2p
 .control
-* M1 and M3 are eight unit instances each (bgr_core); their drain currents by device name, which holds
-* on the schematic (a drawn core renumbers devices: the bench then needs another sense)
-save v(vref) v(xdut.xana.vref_core) i(v.xdut.xana.vprobe_core)
-save @m.xdut.xana.xcore.xm1_1.msky130_fd_pr__pfet_01v8[id] @m.xdut.xana.xcore.xm1_2.msky130_fd_pr__pfet_01v8[id] @m.xdut.xana.xcore.xm1_3.msky130_fd_pr__pfet_01v8[id] @m.xdut.xana.xcore.xm1_4.msky130_fd_pr__pfet_01v8[id] @m.xdut.xana.xcore.xm1_5.msky130_fd_pr__pfet_01v8[id] @m.xdut.xana.xcore.xm1_6.msky130_fd_pr__pfet_01v8[id] @m.xdut.xana.xcore.xm1_7.msky130_fd_pr__pfet_01v8[id] @m.xdut.xana.xcore.xm1_8.msky130_fd_pr__pfet_01v8[id]
-save @m.xdut.xana.xcore.xm3_1.msky130_fd_pr__pfet_01v8[id] @m.xdut.xana.xcore.xm3_2.msky130_fd_pr__pfet_01v8[id] @m.xdut.xana.xcore.xm3_3.msky130_fd_pr__pfet_01v8[id] @m.xdut.xana.xcore.xm3_4.msky130_fd_pr__pfet_01v8[id] @m.xdut.xana.xcore.xm3_5.msky130_fd_pr__pfet_01v8[id] @m.xdut.xana.xcore.xm3_6.msky130_fd_pr__pfet_01v8[id] @m.xdut.xana.xcore.xm3_7.msky130_fd_pr__pfet_01v8[id] @m.xdut.xana.xcore.xm3_8.msky130_fd_pr__pfet_01v8[id]
+save v(vref) v(xdut.xana.vref_core) i(v.xdut.xana.vprobe_core) v(xdut.xana.va) v(xdut.xana.xcore.d1)
++ v(xdut.xana.xcore.e3)
 * swept down from 1.98 V in 40 mV steps: each point starts from the last, as a cold start at 1.62 V
 * can land on res_xhigh_po's false operating point (tool notes, SKY130)
 dc VDDA 1.98 1.62 -0.04
@@ -31,15 +33,9 @@ if vecmax(dv) gt 1m
 end
 let vr = v(vref)
 let line_mv_per_v = abs(vr[0] - vr[n])/0.36*1e3
-let i1 = @m.xdut.xana.xcore.xm1_1.msky130_fd_pr__pfet_01v8[id]+@m.xdut.xana.xcore.xm1_2.msky130_fd_pr__pfet_01v8[id]+@m.xdut.xana.xcore.xm1_3.msky130_fd_pr__pfet_01v8[id]+@m.xdut.xana.xcore.xm1_4.msky130_fd_pr__pfet_01v8[id]+@m.xdut.xana.xcore.xm1_5.msky130_fd_pr__pfet_01v8[id]+@m.xdut.xana.xcore.xm1_6.msky130_fd_pr__pfet_01v8[id]+@m.xdut.xana.xcore.xm1_7.msky130_fd_pr__pfet_01v8[id]+@m.xdut.xana.xcore.xm1_8.msky130_fd_pr__pfet_01v8[id]
-let i3 = @m.xdut.xana.xcore.xm3_1.msky130_fd_pr__pfet_01v8[id]+@m.xdut.xana.xcore.xm3_2.msky130_fd_pr__pfet_01v8[id]+@m.xdut.xana.xcore.xm3_3.msky130_fd_pr__pfet_01v8[id]+@m.xdut.xana.xcore.xm3_4.msky130_fd_pr__pfet_01v8[id]+@m.xdut.xana.xcore.xm3_5.msky130_fd_pr__pfet_01v8[id]+@m.xdut.xana.xcore.xm3_6.msky130_fd_pr__pfet_01v8[id]+@m.xdut.xana.xcore.xm3_7.msky130_fd_pr__pfet_01v8[id]+@m.xdut.xana.xcore.xm3_8.msky130_fd_pr__pfet_01v8[id]
-let i31 = i3/i1
-let i31_lo = i31[n]
-let i31_hi = i31[0]
-let i31_pct_per_v = abs(i31_hi - i31_lo)/i31_lo/0.36*100
+let d31 = (v(xdut.xana.vref_core) - v(xdut.xana.xcore.e3))/(v(xdut.xana.xcore.d1) - v(xdut.xana.va))
+let i31_pct_per_v = abs(d31[0] - d31[n])/d31[n]/0.36*100
 echo "line_mv_per_v = $&line_mv_per_v"
-echo "i31_lo = $&i31_lo"
-echo "i31_hi = $&i31_hi"
 echo "i31_pct_per_v = $&i31_pct_per_v"
 .endc
 .end

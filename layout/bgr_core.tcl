@@ -362,6 +362,17 @@ addport VA metal3 $XVA 100.0
 addport VB metal3 $XVB 80.0
 addport VREF_CORE metal3 $XVREF 80.0
 
+# inner nets labelled too (no ports), so that a bench can probe them on the extracted netlist by the
+# schematic's names: linereg reads the mirror's line sensitivity from the drops across RS1 and R2
+proc addlabel {name layer x y} {
+    box values ${x}um ${y}um ${x}um ${y}um
+    label $name c $layer
+}
+addlabel D1 metal3 $XD1 [expr {([yrs 1]+[dict get $buslev D1])/2.0}]
+addlabel D2 metal3 $XD2 [expr {([yrs 2]+[dict get $buslev D2])/2.0}]
+addlabel E2 metal3 $XE2 [expr {($ybot+[qey 1])/2.0}]
+addlabel E3 metal2 [expr {([qex 4]+[xs 53])/2.0}] 50.0
+
 select top cell
 puts "bgr_core bbox [box values]"
 gds write $topname

@@ -5,7 +5,8 @@
 # Floorplan, bottom to top, with a spine of vertical metal-2 columns on the left (one a net that
 # leaves its block; ports are labelled on them):
 #   N1   NMOS bias, second stage, EQ and Cc switches, and the ramp mirrors in a line
-#        (dummy MX MY MY2 MX2 dummy) (p-tap strip below, metal-3 channel above)
+#        (dummy MX MY MY2 MX2 dummy); every row has tap strips below and above, a metal-3 channel
+#        over them
 #   L2   NMOS load, lower row  B A A B between dummies  (MLA/MLB units drawn as two W4.5 halves each:
 #   L1   NMOS load, upper row  A B B A between dummies   LVS merges them back to W18 a side)
 #   PAIR lvt PMOS pair in its own n-well NW: upper row A B B A, lower row B A A B (units of W500,
@@ -16,7 +17,8 @@
 #   P2   the short PMOS: PG-family units MB, PC diode, CR switch MSR, ramp biases MBX, MBX2
 #   CAP  RZ, then Cc as a 2x2 of MIM units (CC_1..4), the replica group CR_1..4 as a 2x2 to its right
 # Every device terminal rises in metal 2 to a metal-3 track in the channel above its row; a track
-# whose net leaves the row runs left to that net's spine column.
+# whose net leaves the row runs left to that net's spine column (0.8 um pitch). The MIM groups join
+# in metal 3 (bottom plates) and metal 4 (top plates).
 
 set cell ota
 file delete -force ${cell}.mag
@@ -67,8 +69,8 @@ proc dev {name type x y args} {
 set SPINE {VSSA VDDA PG INP INN OUT TRIMP TRIMN CMP CMPB EQ NB NCAS PB PB2 PC TAIL NW VBC CCF CRF X X2}
 set SX0 0.0
 set i 0
-foreach n $SPINE { set spx($n) [expr {$SX0 + 1.0*$i}]; set spy($n) {}; incr i }
-set XB [expr {$SX0 + 1.0*[llength $SPINE] + 2.0}]   ;# blocks start here
+foreach n $SPINE { set spx($n) [expr {$SX0 + 0.8*$i}]; set spy($n) {}; incr i }
+set XB [expr {$SX0 + 0.8*[llength $SPINE] + 2.0}]   ;# blocks start here
 
 proc insp {n} { global spx; return [info exists spx($n)] }
 # m1 line from (x, y) left to the net's column
@@ -138,12 +140,12 @@ proc tap {kind x1 x2 y} {
 }
 
 # Terminals of a one-finger device at centre (cx, cy): {D G S} points. jog: the drain and source
-# are led 0.8 um outward in metal 1 first (gate length 0.15, where three stubs do not fit).
+# are led 0.8 um outward in metal 1 first (gate lengths 0.15 and 0.35, where three stubs do not fit).
 proc terms {type cx cy w l jog} {
     set sx [expr {$l/2.0 + 0.145}]
     set top [expr {$cy + $w/2.0}]
-    # gate via: on the top poly contact's metal, its pad kept 0.16 um above the diffusion
-    set gy [expr {$top + ([string match *pfet* $type] ? 0.32 : 0.32)}]
+    # gate via on the top poly contact's metal, its pad kept 0.16 um above the diffusion
+    set gy [expr {$top + 0.32}]
     if {$jog} {
         set xd [expr {$cx - $sx - 0.8}]
         set xs [expr {$cx + $sx + 0.8}]
@@ -368,7 +370,7 @@ pr nwell [expr {$XB - 1.5}] [expr {$yP0}] [expr {$xe1 + 1.5}] [expr {$rt1 + 1.4}
 pr nwell [expr {$XB - 1.5}] [expr {$ytop1 + 2.5 - 1.7}] [expr {$xe2 + 1.5}] [expr {$rt2 + 1.4}]
 set xmax [expr {max($xmax,$xmx)}]
 
-# ------------------------------------------------------------------ CAP: RZ, Cc (2x2 MIM), room for CR
+# ------------------------------------------------------------------ CAP: RZ, Cc and CR (2x2 MIM each)
 set yC0 [expr {$ytop2 + 3.0}]
 # RZ: res_high_po 0.35 x 60, straight, its guard ring (p-tap, metal 1 on both sides) to VSSA
 lassign [dev xRZ sky130_fd_pr__res_high_po_0p35 [expr {$XB + 1.0}] $yC0 w 0.35 l 60 m 1 nx 1 \
