@@ -12,7 +12,7 @@ DRAWN := bgr_core ota trim_dac
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlists cosim layouts tt test clean
+.PHONY: all netlists cosim layouts layout-png tt test clean
 all: netlists cosim layouts tt
 
 netlists: $(NETLISTS)
@@ -47,6 +47,10 @@ build/cosim/%.so: bench/cosim/%.v rtl/sar_ctrl.sv
 	rm -rf build/cosim/$*_obj_dir && mkdir -p build/cosim
 	cd build/cosim && ngspice vlnggen ../../$< ../../rtl/sar_ctrl.sv > $*.vlnggen.log 2>&1 || { tail -30 $*.vlnggen.log; exit 1; }
 	test -f $@
+
+# Pictures of the drawn cells for the datasheet (generated, committed beside layout/png.py).
+layout-png: $(LAYOUTS)
+	for c in $(DRAWN); do python3 layout/png.py build/layout/$$c.gds layout/$$c.png || exit 1; done
 
 # The whole circuit at the typical corner, the startup bench alone.
 tt: netlists cosim
