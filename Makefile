@@ -12,7 +12,7 @@ DRAWN := bgr_core ota trim_dac
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlists cosim layouts layout-png tt test clean
+.PHONY: all netlists cosim layouts layout-png tt test record-r6 crossings clean
 all: netlists cosim layouts tt
 
 netlists: $(NETLISTS)
@@ -70,6 +70,17 @@ test: netlists cosim layouts
 	done; \
 	echo "== signoff/pending (every figure not yet met, every part not yet built)"; cat signoff/pending; \
 	exit $$status
+
+# Recorded sweeps, outside CI (their records are committed under doc/records/, failures too).
+# Review R6: the 30 calmc seeds trimmed at 27 C and swept -40 to 85 C with the code held; the DAC step
+# at -40, 27 and 85 C.
+record-r6: netlists cosim layouts
+	python3 tools/record_r6.py doc/records/r6_tempco_mismatch.md
+
+# The crossings of the operating range that the locked corners leave out, each block's short bench
+# (bench/crossings.toml, not run by CI).
+crossings: netlists cosim layouts
+	python3 tools/record_crossings.py doc/records/crossings.md
 
 clean:
 	rm -rf build spec

@@ -1,5 +1,5 @@
 sievetrimref calmc: calibration under mismatch, one sample a run
-* Bench "calmc" (architecture.md, "Benches and the rows they feed"): 30 samples at tt, the seed and
+* Bench "calmc": 30 samples at tt, the seed and
 * mismatch from signoff. Supply up within 1 us, RST_N at 2 us, run to READY + 10 us.
 *   vref              mean v(VREF) over the last 2 us
 *   vref_core_diff_mv abs of the mean v(VREF) - v(VREF_CORE) over the same 2 us (review R2: at most 0.1 mV)

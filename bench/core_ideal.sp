@@ -1,6 +1,5 @@
 core_ideal: bgr_core and startup with an ideal clamp in place of the OTA
-* Block bench of the core and its start-up (sievetrimref: architecture, "Leaf cells" and "Budgets";
-* sievetrimref: design review of the first plan, findings R3 and R7).
+* Block bench of the core and its start-up (review findings R3 and R7, doc/design_review.rst).
 * The clamp stands in for the OTA: a transconductor whose bias is a PG-family copy, as the OTA's own bias
 * branch is, so the loop keeps the real circuit's zero-current state (no PG copy current, no clamp output,
 * PG held up at VDDA by leakage). PG rises when VB > VA: when PG falls, VB rises more than VA, so PG must

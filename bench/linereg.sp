@@ -1,5 +1,5 @@
 sievetrimref linereg: line regulation over 1.62 to 1.98 V, loop closed, code held
-* Bench "linereg" (architecture.md): the supply swept from 1.62 to 1.98 V by the bench itself (the
+* Bench "linereg": the supply swept from 1.62 to 1.98 V by the bench itself (the
 * locked row's reason), code at mid-scale unless the row sets `code` (review R3: codes 0 and 63 too).
 *   line_mv_per_v  abs(VREF(1.98) - VREF(1.62)) / 0.36 V
 *   i31_pct_per_v  change of I(M3)/I(M1) over the sweep in %/V (review R3). The branch currents are read

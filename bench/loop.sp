@@ -1,5 +1,5 @@
 sievetrimref loop: loop gain of the trimmed OTA loop by Tian's method at the OTA's OUT pin
-* Bench "loop" (architecture.md, "Benches and the rows they feed"; review R5). Run mode, mid code.
+* Bench "loop" (review R5). Run mode, mid code.
 * The break is VPROBE_OUT in sievetrimref_analog, + side at the OTA's OUT pin (node ota_o), so the
 * HOLD switch, Chold and the mirror gates (C_PG) are inside the loop. Two AC runs: a voltage injected
 * in series (VPROBE_OUT), then a current injected into ota_o; T = -1/(1 - 1/(2(C1 D2 - A1 B2) + A1 + B2))

@@ -1,5 +1,5 @@
 sievetrimref noise: integrated output noise at VREF from 1 kHz to 1 MHz, run mode, mid code
-* Bench "noise" (architecture.md; review R8). KLU breaks .noise, so the deck uses the sparse solver.
+* Bench "noise" (review R8). KLU breaks .noise, so the deck uses the sparse solver.
 * ngspice gives res_xhigh_po no noise (its body is a voltage-dependent behavioural resistor) and drops
 * its body's temperature coefficient (review R8, R23). A side copy of out_filter gives Rf (1 mV across
 * it) and ngspice's pole fp_ng (2 pF load, as at VREF); the card's body coefficients

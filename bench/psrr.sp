@@ -1,5 +1,5 @@
 sievetrimref psrr: supply rejection at the filtered output, run mode, mid code
-* Bench "psrr" (architecture.md): AC on VDDA; psrr_1mhz_db = -20 log10 abs(VREF/VDDA) at 1 MHz.
+* Bench "psrr": AC on VDDA; psrr_1mhz_db = -20 log10 abs(VREF/VDDA) at 1 MHz.
 * psrr_dc_db is the same at 10 Hz, for the datasheet's curve.
 * Rf's temperature coefficient (review R23): ngspice drops the res_xhigh_po body's coefficient (the body
 * is a voltage-dependent resistor, and its .model tc is ignored; redefining the sheet resistance from a

@@ -3,7 +3,7 @@ switches: cal_switches on-resistances, sense-inverter clamp and idle current
 *  X1  run mode (HOLD 0, CMP 0): HOLD TG, OTA_OUT = vs, PG = vs + 1 mV     -> hold_ron_kohm, the largest over
 *      PG = pg_bias -+ 0.2 V, where pg_bias is the core's PG made here from 8 PG units (pfet_01v8 W=4 L=16,
 *      separate instances) diode-connected on an ideal 2.5 uA sink; hold_ron_stated_kohm over
-*      PG = vdd-0.75..vdd-0.6 (the window that the architecture states)
+*      PG = vdd-0.75..vdd-0.6 (the window the first plan assumed, kept for comparison)
 *  X2  run mode (CMP 0): VA = VB = vs, INP and INN at vs + 1 mV           -> INP-VB and INN-VA switches
 *  X3  CMP mode (HOLD 1, CMP 1): VA = VB = vs, INP at vs + 1 mV            -> INP-VA switch
 *      emitter_ron_kohm = the largest of the three over 0.3-1.3 V

@@ -1,11 +1,13 @@
 #!/usr/bin/env python3
 """sievetrimref tempco: box-method temperature coefficient with the code found at 27 C held.
 
-Bench "tempco" (architecture.md, "Benches and the rows they feed"), a command bench run once a corner:
+Bench "tempco", a command bench run once a corner (and once a sample, for the R6 record):
   1. calibration at 27 C on the transistors with the SAR in the loop (the calmc stimulus: supply up
      within 1 us, RST_N at 2 us), at the corner's process and supply; the code is read back;
   2. the code held in run mode (bench/run_mode.inc), VREF from -40 to 85 C in 5 C steps, and at 27 C;
-     tc_ppm = (max - min) / VREF(27 C) / 125 C * 1e6.
+     tc_ppm = (max - min) / VREF(27 C) / 125 C * 1e6; vos27_mv = v(INP) - v(INN) at 27 C with the
+     code held (with mismatch samples, both decks draw the same mismatch: the kit's devices come in the
+     same order in both, inside sievetrimref_analog).
 It includes $SIGNOFF_HEADER (models, corner, supply) and $SIGNOFF_NETLIST (the leaves) in its own decks,
 works in $SIGNOFF_DIR, prints `name = value` lines only for its figures, and exits non-zero when a
 simulation fails or a figure can't be read.
@@ -36,9 +38,20 @@ def run(name, text):
     with open(log, "w") as out:
         rc = subprocess.call(["ngspice", "-b", deck], cwd=RUN, stdout=out, stderr=subprocess.STDOUT)
     text = open(log).read()
-    if rc != 0 or re.search(r"^(Error|.*fatal)", text, re.M | re.I):
+    # One error is not a failure: while gmin stepping searches a temperature point, an iterate can
+    # overflow the power in res_xhigh_po's body expression (Rf, "out of range for ^ in line
+    # b...brbody"); ngspice then goes on stepping and converges. It is let pass only when the sweep
+    # then completes every point (checked below by the figures and the row count).
+    errors = [l for l in re.findall(r"^(?:Error|.*fatal).*$", text, re.M | re.I)
+              if not re.match(r"^Error: \S+, \S+ out of range for \^$", l)]
+    if rc != 0 or errors:
         sys.stderr.write(f"error: ngspice failed on {deck} (exit {rc}); see {log}\n")
         sys.exit(1)
+    if "out of range for ^" in text:
+        rows = re.findall(r"No\. of Data Rows : (\d+)", text)
+        if not rows or int(rows[-1]) != 26 or "brbody" not in text:
+            sys.stderr.write(f"error: an overflow in {deck} and the sweep did not complete; see {log}\n")
+            sys.exit(1)
     return text
 
 
@@ -99,6 +112,8 @@ let dvref = abs(v(vref) - v(xdut.xana.vref_core))
 echo "dvref27 = $&dvref"
 let v27 = v(vref)
 echo "v27 = $&v27"
+let vos27 = (v(xdut.xana.inp) - v(xdut.xana.inn))*1e3
+echo "vos27 = $&vos27"
 dc temp -40 85 5
 let vr = v(vref)
 let vmax = vecmax(vr)
@@ -125,6 +140,9 @@ echo "icmin = $&icmin"
     print(f"tc_ppm = {(vmax - vmin) / v27 / 125 * 1e6:.4g}")
     print(f"code = {code}")
     print(f"vref27 = {v27:.6g}")
+    # the post-trim offset with the code held at 27 C: within an LSB or so when the sweep's deck draws
+    # the same mismatch as the calibration's (a sample's check, printed for the R6 record)
+    print(f"vos27_mv = {figure(log, 'vos27'):.4g}")
 
 
 if __name__ == "__main__":

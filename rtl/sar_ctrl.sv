@@ -1,6 +1,6 @@
 // sar_ctrl: calibration sequencer and 6-bit successive-approximation search of sievetrimref.
 //
-// Sequence (architecture, "Calibration sequence"), one state a step, cycle counts as parameters:
+// Sequence, one state a step, cycle counts as parameters:
 //   SETTLE   SETTLE_CYCLES      HOLD 0 CMP 0 BYP 1   loop settles untrimmed at TRIM = 100000
 //   HOLDS    HOLD_CYCLES        HOLD 1               OTA output lets go of PG, Chold keeps it
 //   COMPARE  COMPARE_CYCLES     HOLD 1 CMP 1         INP to VA, Cc out, sense inverter on
@@ -15,7 +15,7 @@
 //   SETTLE2  SETTLE2_CYCLES     BYP 1                VREF_CORE settles trimmed
 //   OPEN     1                  BYP 0                bypass opens
 //   READY    until reset        BYP 0 READY 1
-// Sign convention (architecture): a higher TRIM drives OUT higher in CMP mode; CMP_OUT = 1 while OUT
+// Sign convention (the whole IP's): a higher TRIM drives OUT higher in CMP mode; CMP_OUT = 1 while OUT
 // is below the sense threshold, so CMP_OUT = 1 keeps the trial bit.
 //
 // Reset: RST_N clears a two-flop synchroniser at once and is released through it on CLK, so the
@@ -26,9 +26,11 @@
 // late comparator decision cannot disturb the state.
 
 module sar_ctrl #(
-    parameter int SETTLE_CYCLES  = 50,  // covers the supply's rise from the 1.55 V power-on reset to 1.98 V at
-                                       // the startup bench's ramp (43 us) and 5 us of PG's settling after it:
-                                       // a hold or search during the ramp mis-trims
+    parameter int SETTLE_CYCLES  = 60,  // covers the supply's rise from the 1.55 V power-on reset to 1.98 V at
+                                       // the startup bench's ramp (43 us) and 17 us of settling after it: a
+                                       // hold or search during the ramp mis-trims, and the OTA's ramp mirror
+                                       // lets go with a tau of about 3 us at ss (50 cycles left 2.4-3.4 mV of
+                                       // drift before the hold and a 5.7-7.2 mV kick at ss, 1.98 V)
     parameter int HOLD_CYCLES    = 1,
     parameter int COMPARE_CYCLES = 2,
     parameter int W              = 3,   // wait cycles per bit after EQ, from the comparator's resolve time

@@ -1,4 +1,4 @@
-* sievetrimref: the IP's top level, written as SPICE, not netlisted (architecture.md, "Ports of the IP").
+* sievetrimref: the IP's top level, written as SPICE, not netlisted; its ports:
 *   VDDA VSSA   the only supply, 1.62-1.98 V; the SAR runs on VDDA too
 *   VREF        filtered reference, 2 pF gate load, no DC load
 *   CLK         1 MHz calibration clock;  RST_N  low: reset, core untrimmed at mid code; rising: calibrate

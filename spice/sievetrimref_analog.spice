@@ -1,4 +1,4 @@
-* sievetrimref_analog: the six leaves of sievetrimref wired, written as SPICE, not netlisted (architecture.md, "Block diagram").
+* sievetrimref_analog: the six leaves of sievetrimref wired, written as SPICE, not netlisted (the block diagram is in README.md).
 * Ports: supply, the filtered output, and the logic's controls (all at 0/VDDA) and its comparator input.
 *   HOLD   1 opens the OTA_OUT-PG switch (Chold keeps PG)      CMP, CMPB  compare mode and its complement
 *   EQ     1 ties the OTA's first-stage output to OUT          BYP        1 bypasses the filter resistor

@@ -28,10 +28,10 @@ production trim. One supply, VDDA 1.62 to 1.98 V, -40 to 85 C; VREF drives a 2 p
             +-------------------------+
 ```
 
-Vref = VEB3 + (R2/R1)(VT ln 8 + VOFF); the search removes VOFF. After RST_N rises: 50 cycles of settle,
+Vref = VEB3 + (R2/R1)(VT ln 8 + VOFF); the search removes VOFF. After RST_N rises: 60 cycles of settle,
 hold, compare, six bits of search (EQ, then three cycles of wait each), one cycle of EQ, the release
 (HOLD, CMP and EQ fall on one edge), 40 cycles of settle, then the bypass opens and READY rises on the
-121st rising edge of the 1 MHz clock. The leaves are xschem schematics in cells/, the upper levels hand-written
+131st rising edge of the 1 MHz clock. The leaves are xschem schematics in cells/, the upper levels hand-written
 SPICE in spice/, the logic in rtl/; docs/review.md lists the design review's findings and the run
 that shows each, docs/failures.md the design failures met on the way, doc/design_review.rst the cases
 of the second review.

@@ -27,6 +27,18 @@ gm/Id near 12. Fix: W4/L16 units (0.39%, 2.9 mV).
 level were W0.35 res_high_po: the kit's narrow-width term moved them about 2.5% against R2 over
 corners, and I3/I1 moved 0.13%/V at ff_hot. Fix: W0.69 units (0.024%/V).
 
+**Start-up relaxation at high supply and cold (review R15).** At ss, 1.98 V, -40 C (res and cap
+high) with the supply up in 1 us, the single W1/L8 injector pulled 17-22 uA out of PG; the core went
+to 3.5 times its current, VB - VA saturated the OTA, and the OTA's slew-limited recovery carried the
+core current below the sense threshold (about a fifth of nominal), so the injector fired again every
+2.5 us and never stopped: READY rose with VREF 4.9% low (0.944 V), t_ready 155 us, release kick 41.6
+mV, 1.2 uA out of PG after READY (`signoff sim ... startup --corner ss_cold --at vdd=1.98 --at
+tramp=1e-6`, before the fix). Cause: injection far stronger than the core's own current, not the sense.
+Fix: two W0.42/L16 devices in series (2.5-3.7 uA, about the core's own current), so PG falls at about
+0.2 V/us and the core cannot overshoot far before the sense lets go; a W0.42/L8 single device (about
+10 uA) still fired three more times before settling (scratch decks). After: t_ready 120.7 us, VREF
+1.2247 V, kick 1.2 mV, 0.002 nA after READY at the same case (same command).
+
 **False hand-over on a slow ramp.** On the 200 us ramp the injector let go at VDDA 0.94 V with 43 nA in
 the core: the sense comparator's reference side (a diode and large gates, about 0.8 pF) lagged. Fix:
 MA and MB at W2/L0.5.
@@ -76,6 +88,25 @@ drain-to-well junctions sitting on TAIL); the same with the body back at VDDA: 3
 moves 0.07% over the sweep, and the end codes read 2.35 mV/V at most (ff_hot, 85 C, code 0, where
 the rest is the core's M1 at 97 mV above Vdsat with VREF_CORE at 1.29 V).
 
+**READY lied on a 1 ms ramp at -40 C (review R16).** With the supply still ramping (2 mV/us) at READY,
+OUT = PG must follow VDDA, and the first stage had to feed the Miller capacitor Cc dVDDA/dt: VREF sat
+0.51% from its final value while READY was high (`signoff sim ... startup --corner tt --at
+tramp=1e-3 --at temp=-40`: vref_err_pct 0.509). Three attempts (scratch decks on that run's netlist):
+(1) a replica of Cc, from VDDA straight into the mirror's diode node TRIMN, cancelled the current
+(0.02%) but, left in during CMP, fed the ramp into the comparison (code 28 instead of 32), and
+switched out in CMP it loaded TRIMN and cost 13 degrees of phase margin (50.4 at ff_hot); (2) the
+replica into a separate unbiased diode MX, mirrored out of TRIMP by MY, kept the phase margin (62.9)
+but MX's zero-current tail decays as 1/t and left 1.6 LSB of offset after the ramp; (3) MX and MY
+biased by a narrow PG copy (about 80 nA), with an equal diode and sink on TRIMN to keep the stage
+balanced: 0.006% VREF error, phase margin 62.4 degrees at ff_hot, offset 0.65 LSB once flat (the
+code absorbs the branch's static offset, 30 instead of 32). Kept: (3), with both replica plates and Cc
+switched out in CMP (MSR, MSC).
+
+**Kick on a ramping supply read as PG's own move.** The release kick referenced to PG before the hold
+(review R19) read 50.8 mV on a 1 ms ramp, which was the supply's rise over the 28 us hold (PG follows
+VDDA through Chold). Fix: the kick and the droop are read on the mirror's drive v(VDDA) - v(PG), the
+same as PG's move on a flat supply.
+
 ## cal_switches and out_filter
 
 **Leaky HOLD switch.** An lvt PMOS half leaked 1.2 uA into PG at ff_hot when off with OTA_OUT at VDDA
@@ -88,8 +119,15 @@ CMP. Fix: L = 0.35 um on every PMOS that is off in run mode; 0.13 nA (switches b
 the 500 Hz budget (scratch deck, ngspice's Rf). Attempted fix: 58 x 58 um units, 27 pF: 451 Hz as
 ngspice has it, but 523 Hz once the card's temperature coefficient, which ngspice drops, puts Rf at
 85 C (noise bench's fp_hz, CI run of 7602888). Still over the budget, which is a design target, not a
-row: PSRR at 1 MHz reads 59.8 dB at ff_hot against 35 dB (without Rf's tempco). Open: a larger Cf or Rf
-costs settling time of VREF_CORE into Cf during calibration.
+row. Open: a larger Cf or Rf costs settling time of VREF_CORE into Cf during calibration. The noise and
+PSRR benches now correct for the pole's true place (review R23): PSRR at 1 MHz reads 1.1-1.3 dB lower
+than ngspice's own figure at ff_hot, and the integrated noise there 19.8 uVrms against 16.2 (against
+the stretch row's 30).
+
+**Rf's coefficient could not be applied in the devices.** Redefining the kit's sheet resistance
+sw_sky130_fd_pr__res_xhigh_po_rs from a deck (a later .param, or alterparam and reset) does not reach the
+kit's subcircuit: a lone res_xhigh_po kept its value (scratch deck). Fix: the decks correct the
+filtered part of their result by the pole's move instead (bench/psrr.sp, bench/noise.sp).
 
 ## Whole circuit
 
