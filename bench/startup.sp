@@ -2,8 +2,10 @@ sievetrimref startup: supply ramp, power-on reset at 1.55 V, calibration, READY
 * Bench "startup": the whole circuit from a supply ramp. VDDA rises from 0 to {vdd} in tramp (200 us
 * by default; rows run it at 1 us, and at 1 ms and 5 ms at -40 C, the slow ramps of review R16). RST_N
 * rises when VDDA first reaches 1.55 V (the SoC's power-on reset, modelled here by its threshold only).
-* The 1 MHz clock starts 10 us before RST_N rises: while RST_N is low the SAR is held in reset whatever
-* the clock does, and a clock running through a slow ramp would only add simulation steps.
+* The 1 MHz clock starts 10 us before RST_N rises and stops after 200 cycles, 59 cycles after READY
+* (the 131st edge after RST_N): while RST_N is low the SAR is held in reset whatever the clock does, and
+* once READY is high its state no longer moves, so a clock running through the rest of a slow ramp
+* would only add simulation steps.
 * The run ends 155 us after RST_N or 30 us after the ramp's end, whichever is later, so that a slow ramp
 * ends flat. The largest step is 50 ns, raised to 1 us before the clock starts when the ramp is slower
 * than 500 us (nothing switches then; the supply moves by at most 4 mV a step).
@@ -38,7 +40,7 @@ sievetrimref startup: supply ramp, power-on reset at 1.55 V, calibration, READY
 
 VDDA vdda 0 PWL(0 0 {tramp} {vdd})
 VRST rst_n 0 PWL(0 0 {trst} 0 {trst + 10n} {vdd})
-VCLK clk 0 PULSE(0 {vdd} {tclk} 2n 2n 498n 1u)
+VCLK clk 0 PULSE(0 {vdd} {tclk} 2n 2n 498n 1u 200)
 xdut vdda 0 vref clk rst_n ready t5 t4 t3 t2 t1 t0 sievetrimref
 CLOAD vref 0 2p
 
