@@ -345,36 +345,36 @@ C {devices/lab_pin.sym} 2160 690 0 0 {name=l54_P lab=TRIMP}
 C {devices/lab_pin.sym} 2140 720 0 1 {name=l54_B lab=VSSA}
 T {RZ: nulling resistor, about 61 kOhm (2.7/gm5): Miller zero into the left half plane} 2200 700 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2160 840 0 0 {name=CC_1 spiceprefix=X model=cap_mim_m3_1 W=27.3 L=27.3 MF=1}
-C {devices/lab_pin.sym} 2160 810 0 0 {name=l55_c0_1 lab=NZ}
-C {devices/lab_pin.sym} 2160 870 0 0 {name=l55_c1_1 lab=CCF}
-T {CC_1: Miller capacitor unit 1 of 4, together about 6 pF (the area and nearly the perimeter of one 55 um plate): crossover 185 kHz with loop factor 0.4 (ota_ol, tt); units of at most 30 um a side, the kit generator's limit (review R25)} 2200 820 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 2160 810 0 0 {name=l55_c0_1 lab=CCF}
+C {devices/lab_pin.sym} 2160 870 0 0 {name=l55_c1_1 lab=NZ}
+T {CC_1: Miller capacitor unit 1 of 4, together about 6 pF (the area and nearly the perimeter of one 55 um plate): crossover 185 kHz with loop factor 0.4 (ota_ol, tt); units of at most 30 um a side, the kit generator's limit (review R25); top plate (metal 4) on CCF, the plate that floats in CMP, as the bottom plate's capacitance to the substrate took charge from Cc while it floated (release kick 6.8 mV at ff_hot, extracted)} 2200 820 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2160 960 0 0 {name=CC_2 spiceprefix=X model=cap_mim_m3_1 W=27.3 L=27.3 MF=1}
-C {devices/lab_pin.sym} 2160 930 0 0 {name=l55_c0_2 lab=NZ}
-C {devices/lab_pin.sym} 2160 990 0 0 {name=l55_c1_2 lab=CCF}
-T {CC_2: Miller capacitor unit 2 of 4, together about 6 pF (the area and nearly the perimeter of one 55 um plate): crossover 185 kHz with loop factor 0.4 (ota_ol, tt); units of at most 30 um a side, the kit generator's limit (review R25)} 2200 940 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 2160 930 0 0 {name=l55_c0_2 lab=CCF}
+C {devices/lab_pin.sym} 2160 990 0 0 {name=l55_c1_2 lab=NZ}
+T {CC_2: Miller capacitor unit 2 of 4, together about 6 pF (the area and nearly the perimeter of one 55 um plate): crossover 185 kHz with loop factor 0.4 (ota_ol, tt); units of at most 30 um a side, the kit generator's limit (review R25); top plate (metal 4) on CCF, the plate that floats in CMP, as the bottom plate's capacitance to the substrate took charge from Cc while it floated (release kick 6.8 mV at ff_hot, extracted)} 2200 940 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2160 1080 0 0 {name=CC_3 spiceprefix=X model=cap_mim_m3_1 W=27.3 L=27.3 MF=1}
-C {devices/lab_pin.sym} 2160 1050 0 0 {name=l55_c0_3 lab=NZ}
-C {devices/lab_pin.sym} 2160 1110 0 0 {name=l55_c1_3 lab=CCF}
-T {CC_3: Miller capacitor unit 3 of 4, together about 6 pF (the area and nearly the perimeter of one 55 um plate): crossover 185 kHz with loop factor 0.4 (ota_ol, tt); units of at most 30 um a side, the kit generator's limit (review R25)} 2200 1060 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 2160 1050 0 0 {name=l55_c0_3 lab=CCF}
+C {devices/lab_pin.sym} 2160 1110 0 0 {name=l55_c1_3 lab=NZ}
+T {CC_3: Miller capacitor unit 3 of 4, together about 6 pF (the area and nearly the perimeter of one 55 um plate): crossover 185 kHz with loop factor 0.4 (ota_ol, tt); units of at most 30 um a side, the kit generator's limit (review R25); top plate (metal 4) on CCF, the plate that floats in CMP, as the bottom plate's capacitance to the substrate took charge from Cc while it floated (release kick 6.8 mV at ff_hot, extracted)} 2200 1060 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2160 1200 0 0 {name=CC_4 spiceprefix=X model=cap_mim_m3_1 W=27.3 L=27.3 MF=1}
-C {devices/lab_pin.sym} 2160 1170 0 0 {name=l55_c0_4 lab=NZ}
-C {devices/lab_pin.sym} 2160 1230 0 0 {name=l55_c1_4 lab=CCF}
-T {CC_4: Miller capacitor unit 4 of 4, together about 6 pF (the area and nearly the perimeter of one 55 um plate): crossover 185 kHz with loop factor 0.4 (ota_ol, tt); units of at most 30 um a side, the kit generator's limit (review R25)} 2200 1180 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 2160 1170 0 0 {name=l55_c0_4 lab=CCF}
+C {devices/lab_pin.sym} 2160 1230 0 0 {name=l55_c1_4 lab=NZ}
+T {CC_4: Miller capacitor unit 4 of 4, together about 6 pF (the area and nearly the perimeter of one 55 um plate): crossover 185 kHz with loop factor 0.4 (ota_ol, tt); units of at most 30 um a side, the kit generator's limit (review R25); top plate (metal 4) on CCF, the plate that floats in CMP, as the bottom plate's capacitance to the substrate took charge from Cc while it floated (release kick 6.8 mV at ff_hot, extracted)} 2200 1180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2880 840 0 0 {name=CR_1 spiceprefix=X model=cap_mim_m3_1 W=27.3 L=27.3 MF=1}
-C {devices/lab_pin.sym} 2880 810 0 0 {name=l57_c0_1 lab=X}
-C {devices/lab_pin.sym} 2880 870 0 0 {name=l57_c1_1 lab=CRF}
+C {devices/lab_pin.sym} 2880 810 0 0 {name=l57_c0_1 lab=CRF}
+C {devices/lab_pin.sym} 2880 870 0 0 {name=l57_c1_1 lab=X}
 T {CR_1: replica of CC_1, unit 1 of 4, from VDDA (through MSR) into the diode MX: while the supply ramps, OUT = PG follows VDDA and CC feeds Cc dVDDA/dt into TRIMP; CR feeds the same current into MX, which MY sinks from TRIMP again, so the pair needs no input error to supply it (VREF 0.51% off with a 1 ms ramp at -40 C without it: review R16, doc/failures.md); outside the loop, so the phase margin keeps (into TRIMN it cost 13 degrees)} 2920 820 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2880 960 0 0 {name=CR_2 spiceprefix=X model=cap_mim_m3_1 W=27.3 L=27.3 MF=1}
-C {devices/lab_pin.sym} 2880 930 0 0 {name=l57_c0_2 lab=X}
-C {devices/lab_pin.sym} 2880 990 0 0 {name=l57_c1_2 lab=CRF}
+C {devices/lab_pin.sym} 2880 930 0 0 {name=l57_c0_2 lab=CRF}
+C {devices/lab_pin.sym} 2880 990 0 0 {name=l57_c1_2 lab=X}
 T {CR_2: replica of CC_2, unit 2 of 4, from VDDA (through MSR) into the diode MX: while the supply ramps, OUT = PG follows VDDA and CC feeds Cc dVDDA/dt into TRIMP; CR feeds the same current into MX, which MY sinks from TRIMP again, so the pair needs no input error to supply it (VREF 0.51% off with a 1 ms ramp at -40 C without it: review R16, doc/failures.md); outside the loop, so the phase margin keeps (into TRIMN it cost 13 degrees)} 2920 940 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2880 1080 0 0 {name=CR_3 spiceprefix=X model=cap_mim_m3_1 W=27.3 L=27.3 MF=1}
-C {devices/lab_pin.sym} 2880 1050 0 0 {name=l57_c0_3 lab=X}
-C {devices/lab_pin.sym} 2880 1110 0 0 {name=l57_c1_3 lab=CRF}
+C {devices/lab_pin.sym} 2880 1050 0 0 {name=l57_c0_3 lab=CRF}
+C {devices/lab_pin.sym} 2880 1110 0 0 {name=l57_c1_3 lab=X}
 T {CR_3: replica of CC_3, unit 3 of 4, from VDDA (through MSR) into the diode MX: while the supply ramps, OUT = PG follows VDDA and CC feeds Cc dVDDA/dt into TRIMP; CR feeds the same current into MX, which MY sinks from TRIMP again, so the pair needs no input error to supply it (VREF 0.51% off with a 1 ms ramp at -40 C without it: review R16, doc/failures.md); outside the loop, so the phase margin keeps (into TRIMN it cost 13 degrees)} 2920 1060 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2880 1200 0 0 {name=CR_4 spiceprefix=X model=cap_mim_m3_1 W=27.3 L=27.3 MF=1}
-C {devices/lab_pin.sym} 2880 1170 0 0 {name=l57_c0_4 lab=X}
-C {devices/lab_pin.sym} 2880 1230 0 0 {name=l57_c1_4 lab=CRF}
+C {devices/lab_pin.sym} 2880 1170 0 0 {name=l57_c0_4 lab=CRF}
+C {devices/lab_pin.sym} 2880 1230 0 0 {name=l57_c1_4 lab=X}
 T {CR_4: replica of CC_4, unit 4 of 4, from VDDA (through MSR) into the diode MX: while the supply ramps, OUT = PG follows VDDA and CC feeds Cc dVDDA/dt into TRIMP; CR feeds the same current into MX, which MY sinks from TRIMP again, so the pair needs no input error to supply it (VREF 0.51% off with a 1 ms ramp at -40 C without it: review R16, doc/failures.md); outside the loop, so the phase margin keeps (into TRIMN it cost 13 degrees)} 2920 1180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2880 0 0 0 {name=MSR spiceprefix=X model=pfet_01v8 W=0.42 L=0.35}
 C {devices/lab_pin.sym} 2900 -30 0 0 {name=l58_S lab=VDDA}

@@ -66,7 +66,10 @@ proc dev {name type x y args} {
 }
 
 # ------------------------------------------------------------------ spine, channels, stubs
-set SPINE {VSSA VDDA PG INP INN OUT TRIMP TRIMN CMP CMPB EQ NB NCAS PB PB2 PC TAIL NW VBC CCF CRF X X2}
+# Column order: OUT first, beside VSSA only, and TRIMP between two quiet bias columns: with OUT and
+# TRIMP side by side over the cell's height they coupled 16 fF across the second stage, which acts in
+# CMP with Cc out and doubled the release kick at ff_hot (3.7 to 6.7 mV; doc/failures.md)
+set SPINE {OUT VSSA VDDA PG INP INN CMP CMPB EQ NB TRIMP NCAS TRIMN PB PB2 PC TAIL NW VBC CCF CRF X X2 NZ}
 set SX0 0.0
 set i 0
 foreach n $SPINE { set spx($n) [expr {$SX0 + 0.8*$i}]; set spy($n) {}; incr i }
@@ -382,10 +385,10 @@ sp_m1 VSSA [expr {$rcx - 0.74}] $rcy
 v1 $rcx $yRb
 v2 $rcx $yRb
 sp_m3 TRIMP $rcx $yRb
-# top end (NZ) up to metal 4
+# top end (NZ) in metal 3 to its column, which also takes the Cc group's bottom plate
 v1 $rcx $yRt
 v2 $rcx $yRt
-v3 $rcx $yRt
+sp_m3 NZ $rcx $yRt
 
 # MIM unit geometry about its centre (from the generator, 27.3 x 27.3): metal-3 plate +-14.58 x
 # +-13.85; top plate (metal 4) x -14.185..12.725, y +-13.455; bottom-plate contact strip (metal 4)
@@ -419,28 +422,32 @@ set xCC [expr {$XB + 6.0}]
 set yCCb [expr {$yRb + 3.5}]
 set yU $yRt
 lassign [mimgroup {xCC_1 xCC_2 xCC_3 xCC_4} $xCC $yCCb $yU] xCCe yCCbot yCCtop xCCl
-# NZ: RZ top to the U of the Cc group
-pr metal4 [expr {$rcx - 0.2}] [expr {$yU - 0.75}] [expr {$xCC + 3.0}] [expr {$yU + 0.75}]
-# CCF: the Cc group's bottom plate to the spine
-sp_m3 CCF $xCCl [expr {($yCCbot + $yCCtop) / 2.0}]
+# The floating plate in CMP (CCF) is the top plate, metal 4, whose capacitance to the substrate is
+# small; the bottom plate (metal 3, tens of fF to the substrate) is NZ, which RZ drives at all times.
+# With CCF on the bottom plate, that capacitance took charge from Cc while CCF floated and the release
+# kick grew from 3.7 to 6.8 mV at ff_hot (doc/failures.md).
+# CCF: the U of the Cc group's top plates to the spine in metal 4
+sp_m4 CCF [expr {$xCC + 3.0}] $yU
+# NZ: the Cc group's bottom plate to the spine
+sp_m3 NZ $xCCl [expr {($yCCbot + $yCCtop) / 2.0}]
 set xmax [expr {max($xmax, $xCCe)}]
 set ytopall [expr {$yU + 1.0}]
 
-# The replica group CR_1..4 right of Cc: its top plates (X) by a U above Cc's, its bottom plate
-# (CRF) under the Cc group, both to the spine.
-# The replica group is in the schematic (CR_1..4: top plate X, the ramp mirror's diode MX in row N1;
-# bottom plate CRF, switched to VDDA by MSR in row P2); with_cr 0 leaves its room empty.
+# The replica group CR_1..4 right of Cc: its top plates (CRF, floating in CMP as CCF does) by a U
+# above Cc's, its bottom plate (X) under the Cc group, both to the spine.
+# The replica group is in the schematic (CR_1..4: top plate CRF, switched to VDDA by MSR in row P2;
+# bottom plate X, the ramp mirror's diode MX in row N1); with_cr 0 leaves its room empty.
 set with_cr 1
 set crnames {xCR_1 xCR_2 xCR_3 xCR_4}
 if {$with_cr} {
     set xCR [expr {$xCCe + 3.0}]
     set yU2 [expr {$yU + 2.5}]
     lassign [mimgroup $crnames $xCR $yCCb $yU2] xCRe yCRbot yCRtop xCRl
-    sp_m4 X [expr {$xCR + 3.0}] $yU2
+    sp_m4 CRF [expr {$xCR + 3.0}] $yU2
     # bottom plate: metal 3 down from the group and left under the Cc group to the spine
     set yTN [expr {$yCCbot - 2.0}]
     pr metal3 $xCRl $yTN [expr {$xCRl + 2.0}] $yCRbot
-    sp_m3 CRF [expr {$xCRl + 2.0}] [expr {$yTN + 0.2}]
+    sp_m3 X [expr {$xCRl + 2.0}] [expr {$yTN + 0.2}]
     set xmax [expr {max($xmax, $xCRe)}]
     set ytopall [expr {$yU2 + 1.0}]
 } else {
