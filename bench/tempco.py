@@ -39,17 +39,26 @@ def run(name, text):
         rc = subprocess.call(["ngspice", "-b", deck], cwd=RUN, stdout=out, stderr=subprocess.STDOUT)
     text = open(log).read()
     # One error is not a failure: while gmin stepping searches a temperature point, an iterate can
-    # overflow the power in res_xhigh_po's body expression (Rf, "out of range for ^ in line
-    # b...brbody"); ngspice then goes on stepping and converges. It is let pass only when the sweep
-    # then completes every point (checked below by the figures and the row count).
-    errors = [l for l in re.findall(r"^(?:Error|.*fatal).*$", text, re.M | re.I)
-              if not re.match(r"^Error: \S+, \S+ out of range for \^$", l)]
+    # take Rf's body expression out of range (res_xhigh_po in out_filter: "Error: ... out of range
+    # for ^" or "for -", then "in line b.xdut.xana.xflt.xr<n>.brbody"); ngspice then goes on stepping
+    # and converges. Such an error is let pass only in the sweep, only in that expression, and only
+    # when the sweep then completes its 26 points (the figures and the checks below still apply).
+    lines = text.splitlines()
+    errors, overflow = [], False
+    for i, l in enumerate(lines):
+        if re.match(r"^(?:Error|.*fatal)", l, re.I):
+            nxt = lines[i + 1].strip() if i + 1 < len(lines) else ""
+            if (name == "sweep" and re.match(r"^Error: .* out of range for \S+$", l)
+                    and re.match(r"^in line b\.xdut\.xana\.xflt\.xr\d+\.brbody$", nxt)):
+                overflow = True
+            else:
+                errors.append(l)
     if rc != 0 or errors:
         sys.stderr.write(f"error: ngspice failed on {deck} (exit {rc}); see {log}\n")
         sys.exit(1)
-    if "out of range for ^" in text:
+    if overflow:
         rows = re.findall(r"No\. of Data Rows : (\d+)", text)
-        if not rows or int(rows[-1]) != 26 or "brbody" not in text:
+        if not rows or int(rows[-1]) != 26:
             sys.stderr.write(f"error: an overflow in {deck} and the sweep did not complete; see {log}\n")
             sys.exit(1)
     return text

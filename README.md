@@ -32,9 +32,11 @@ Vref = VEB3 + (R2/R1)(VT ln 8 + VOFF); the search removes VOFF. After RST_N rise
 hold, compare, six bits of search (EQ, then three cycles of wait each), one cycle of EQ, the release
 (HOLD, CMP and EQ fall on one edge), 40 cycles of settle, then the bypass opens and READY rises on the
 131st rising edge of the 1 MHz clock. The leaves are xschem schematics in cells/, the upper levels hand-written
-SPICE in spice/, the logic in rtl/; docs/review.md lists the design review's findings and the run
-that shows each, docs/failures.md the design failures met on the way, doc/design_review.rst the cases
-of the second review.
+SPICE in spice/, the logic in rtl/. bgr_core, ota and trim_dac are drawn as short Magic Tcl scripts in
+layout/ (pictures beside them: layout/NAME.png, made by layout/png.py), extracted and simulated in
+every bench; the other three leaves stay schematic. doc/design_review.rst lists the design reviews'
+findings and the run that shows each, doc/failures.md the design failures met on the way, and
+doc/records/ the recorded sweeps (the crossings of the operating range, review R6).
 
 ## Results
 
@@ -64,15 +66,22 @@ The specification's rows, copied from spec/table.md that signoff wrote in the CI
 
 ## Set-up
 
-    make          # leaf netlists (xschem), the SAR's cosim library (Verilator), the whole circuit at tt
-    make test     # signoff on every configuration in signoff/, each bench's time, the pending list
+    make              # leaf netlists (xschem), the SAR's cosim library (Verilator), the drawn cells'
+                      # GDS (Magic), the whole circuit at tt
+    make test         # signoff on every configuration in signoff/, each bench's time, the pending list
+    make record-r6    # recorded, outside CI: 30 mismatch samples trimmed at 27 C and swept -40..85 C
+    make crossings    # recorded, outside CI: each block's short bench at the range's crossings
+    make layout-png   # the drawn cells' pictures, from the built GDS (KLayout's Python module)
 
-The project needs these tools on the machine: ngspice 45, xschem, Verilator, the sky130A kit under
-PDK_ROOT, and `signoff`, the project's sign-off command (`signoff help`). signoff's last line is its
-verdict, and only SIGNOFF PASS is signed off: SIGNOFF OPEN means every failure left stands on the
-pending list, signoff/pending, which `make test` prints and which holds every figure not met yet and
-every part of the specification not built yet. `make test` fails on SIGNOFF FAIL or ERROR.
-.ci/run installs what is missing and calls `make` and `make test`.
+The project needs these tools on the machine: ngspice 45, xschem, Verilator, Magic, the sky130A kit
+under PDK_ROOT, KLayout's Python module (for the pictures only), and `signoff`, the project's sign-off
+command (`signoff help`). signoff's last line is its verdict, and only SIGNOFF PASS is signed off:
+SIGNOFF OPEN means every failure left stands on the pending list, signoff/pending, which `make test`
+prints and which holds every figure not met yet and every part of the specification not built yet.
+`make test` fails on SIGNOFF FAIL or ERROR. .ci/run installs what is missing and calls `make` and
+`make test`. The configurations: signoff/sievetrimref.toml (kind models: the specification's rows and
+the reviews' rows on the whole circuit) and signoff/bgr_core.toml, ota.toml, trim_dac.toml (kind
+analog: DRC, LVS, extraction and one row of each drawn cell alone).
 
 The library of the cosim model is loaded by path: keep the clone's path lower-case (ngspice lowers the
 case of a netlist).

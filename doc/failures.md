@@ -129,6 +129,24 @@ sw_sky130_fd_pr__res_xhigh_po_rs from a deck (a later .param, or alterparam and 
 kit's subcircuit: a lone res_xhigh_po kept its value (scratch deck). Fix: the decks correct the
 filtered part of their result by the pole's move instead (bench/psrr.sp, bench/noise.sp).
 
+## Layout
+
+**Release kick doubled on the extracted OTA.** With the drawn ota, the kick at ff_hot with code 0 was
+6.78 mV against 3.68 on the schematic (kick bench; with the ota alone back on its schematic, 3.51).
+Removing every extracted capacitor of the OTA gave 3.72 mV, removing those on OUT alone 3.46 (scratch
+copies of the run's netlist): OUT's node capacitance, about 80 fF to the supplies, TRIMP and PB2,
+shares charge with C_PG when OUT comes from the comparator's trip point to PG at the release. Attempt
+1: the MIM top plate (metal 4) on CCF, the plate that floats in CMP (its capacitance to the substrate
+fell from 59 to 17 fF): no change (6.72 mV). Attempt 2: OUT's spine column moved beside VSSA only,
+away from TRIMP (OUT to TRIMP 15.8 to 5.9 fF): 6.39 mV with code 0, 5.58 mV at ff_hot in the startup
+bench. Open (signoff/pending): a shorter OUT route, or an EQ level nearer PG.
+
+**Drift before the hold at ss_cold with a 1 us ramp.** On the extracted cells the mirror's drive moved
+1.43 mV over the 5 us before HOLD rose (limit 1 mV; 0 mV at tt and ff_hot): the core current rises by
+2.5% between 48 and 63 us while the ramp mirror's node X still creeps (scratch trace of the run's
+netlist). A stronger injector (one W0.42 device of L 8 or 16 um) changed it to 1.13-1.29 mV only.
+Open (signoff/pending).
+
 ## Whole circuit
 
 **Release kick.** At the release, OUT came from a comparator rail to PG and Cc's floating plate met
