@@ -171,6 +171,14 @@ regulation read 5242 mV/V. Fix in the benches: linereg sweeps down from 1.98 V i
 point starting from the last, and every DC and AC bench stops with an error when VREF and VREF_CORE
 differ by more than 1 mV at DC.
 
+**An overflow in Rf's body voided a line regulation run.** In the CI run of cea6fac, linereg at ff_hot,
+-40 C stopped with "Error: 7.66715e+154, 2 out of range for ^" in res_xhigh_po's body expression:
+gmin stepping tried an iterate with volts across Rf. Fix: the deck gives the output branch a first
+guess at its own level (.nodeset on VREF_CORE, the filter's inner nodes and VREF), released once the
+operating point is found; all 21 runs then end clean (signoff sim, every corner). The tempco bench's
+sweep meets the same error in some mismatch samples and goes on converging; bench/tempco.py lets that
+one error pass in the sweep only when the sweep then completes.
+
 **Bench bugs.** In ngspice's control language `>` inside `let` is a redirection, not a comparison (a
 deck wrote files named after numbers and read wrong codes); the decks use `gt`, `lt`, `le`. `$&name` reads
 a vector, not a .param: the decks pass parameters with .csparam. Hand-over read at the injector's first
