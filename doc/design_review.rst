@@ -11,7 +11,7 @@ trim_dac.toml; "reported" rows are stretch rows, printed and bounding nothing. t
 are the specification's corners (tt: 1.8 V, 27 C; ss_cold: ss, 1.62 V, -40 C, res and cap high;
 ff_hot: ff, 1.98 V, 85 C, res and cap low).
 
-Figures are from ``CI_RUN``. Records of longer sweeps are in doc/records/ (generated, each names its
+Figures are from the CI run of commit 5883f4b (`bash .ci/run` in a fresh clone with an empty HOME, 2026-12-25; spec/values.csv of signoff/sievetrimref.toml and the report.json of each drawn cell). Records of longer sweeps are in doc/records/ (generated, each names its
 command and commit); design failures met on the way, with their causes and fixes, in
 doc/failures.md. What is not met or not built is in signoff/pending.
 
@@ -23,7 +23,7 @@ R1. The comparator cannot resolve half an LSB in a 2-cycle wait
   good after half an LSB following a full-scale step of the other sign, both directions (row
   ``comparator_resolve``, at most W = 3 us), and right at the W-th clock edge (row
   ``comparator_decision``); calmc's share of samples within one LSB (``trim_within_lsb``, reported).
-  Status: met at the three corners, RESOLVE; 30 of 30 calmc samples within one LSB. At the
+  Status: met at the three corners, resolve 1.56 / 0.99 / 2.48 us at tt / ss_cold / ff_hot; 30 of 30 calmc samples within one LSB. At the
   crossings ss 85 C (1.62 and 1.98 V) and fs 27 C the up case needs 3.5-4.0 us and CMP_OUT is wrong at
   the third edge (doc/records/crossings.md): listed in signoff/pending (crossings_comparator).
 
@@ -31,68 +31,68 @@ R2. The release kicks PG, and the benches read VREF before it settles
   Test: startup's pg_kick_mv (row ``release_kick``), bench kick with TRIM forced to 0 and 63 (row
   ``release_kick_codes``), both at most 5 mV; calmc's vref_core_diff_mv (row ``vref_at_bypass``, at most
   0.1 mV in every sample).
-  Status: KICK. VREF within VREF_AT_BYPASS mV of VREF_CORE in all 30 samples.
+  Status: Missed on the extracted ota at ff_hot: release_kick 1.52 / 2.69 / 5.58 mV at tt / ss_cold / ff_hot, release_kick_codes at most 2.87 mV at tt and ss_cold but 6.39 (code 0) and 5.58 mV (code 63) at ff_hot; on the schematic the kick bench gave 3.68 mV at ff_hot, code 0. The drawn OTA's OUT node (about 80 fF) shares charge with C_PG at the release; two recorded attempts, open (signoff/pending; doc/failures.md, Layout). VREF within 0.032 mV of VREF_CORE in all 30 samples.
 
 R3. Line regulation is lost in M3 and the OTA tail
   Test: linereg's change of I(M3)/I(M1) over the sweep (row ``mirror_line``, reported), now read from
   labelled nets of the core, not device names, so it holds on the extracted core; line regulation at
   codes 0 and 63 at -40 and 85 C (row ``line_reg_end_codes``, at most 4 mV/V).
-  Status: met: MIRROR_LINE %/V (budget 0.12); end codes at most END_CODES mV/V.
+  Status: met: 0.008 / 0.016 / 0.038 %/V (budget 0.12); end codes at most 2.64 (ff_hot, 85 C, code 0) mV/V.
 
 R4. The OTA's second-stage load biased from PG is a diode in run mode
   Test: bench ota_ol (row ``ota_open_loop_gain``, at least 80 dB) and the drawn ota's own row
   (signoff/ota.toml, ``a0_db``, input centred by a bisection, no servo).
-  Status: met: OTA_OL dB; ota.toml OTA_A0 dB.
+  Status: met: 87.2-92.8 dB; ota.toml 87.2-92.9 dB.
 
 R5. Phase margin meets the capacitance on PG behind the HOLD switch
   Test: bench loop, break at the OTA's OUT pin (locked row ``phase_margin``, on the extracted ota and
   core); switches bench (row ``hold_switch_ron``).
-  Status: met on the extracted cells: PM degrees (schematic before layout 62.4 at ff_hot with the
-  ramp mirror); crossover CROSSOVER kHz; C_PG CPG pF.
+  Status: met on the extracted cells: 61.4 / 64.5 / 57.8 degrees at tt / ss_cold / ff_hot (66.0 / 68.9 / 62.4 on the schematic,
+  ``signoff sim ... loop --schematic`` of the same design); crossover 148-230 kHz; C_PG 12.8-13.9 pF.
 
 R6. A PTAT trim step leaves trimmed parts with a tempco slope
   Test: ``make record-r6`` (tools/record_r6.py), record doc/records/r6_tempco_mismatch.md: the 30 calmc
   seeds, each trimmed at 27 C and swept from -40 to 85 C with its code held; the DAC step at -40, 27
   and 85 C.
-  Status: met in the record: R6_TC. The model's step(T) comes with the model (signoff/pending,
+  Status: met in the record: the worst of the 30 trimmed samples is 35.7 ppm/C, mean 21.8, sigma 4.9 (limit 60); the DAC's LSB at the OTA input is 93.3% at -40 C and 110.2% at 85 C of its 27 C value (see the record for its commit). The model's step(T) comes with the model (signoff/pending,
   model).
 
 R7. An injector that senses VREF_CORE's voltage hands over at sub-nanoamp current
   Test: startup's hand-over ratio (row ``injector_handover``, at least a third) and the injector's
   current after READY (row ``injector_after``, at most 1 nA).
-  Status: met: HANDOVER of the final core current; INJ nA afterwards.
+  Status: met: 0.69-0.93 of the final core current; 0.0014-0.077 nA afterwards.
 
 R8. The noise budget misses PNP flicker and a noiseless filter resistor
   Test: bench noise with Rf's 4kTR added by hand (row ``noise_rf_by_hand``) and the 1/f shares
   (``noise_flicker_share``, ``noise_pnp_flicker_share``), all reported; the density now corrected for
   the filter pole's true place (R23).
-  Status: met (stretch row ``noise``, 30 uVrms): NOISE uVrms.
+  Status: met (stretch row ``noise``, 30 uVrms): 9.0 / 13.6 / 19.7 uVrms.
 
 R9. No sign convention ties OTA, DAC, inverter and RTL together
   Test: the convention in rtl/sar_ctrl.sv and README (TRIM up drives OUT up; CMP_OUT = 1 keeps the
   trial bit); calmc's codes and post-trim offsets (``codes_found``, ``trim_within_lsb``).
-  Status: codes spread about mid code (CODES, 3 sigma) and every post-trim offset lies within one
+  Status: codes spread about mid code (22.6 to 41.8, 3 sigma) and every post-trim offset lies within one
   LSB. The logic bench against a model comparator is not built (signoff/pending, logic_bench).
 
 R10. CI time was not budgeted
   Test: ``make test`` prints each bench's time (tools/bench_times.py); no fault aims at cal_spread or
   t_ready.
-  Status: CI_TIME.
+  Status: the CI run took 1359 s (22.7 minutes) on this 8-core machine, 1116 s of it the models configuration's spec check; each bench's time is printed by `make test`, the longest calmc (30 runs, 2740 s of run time, 118 s the longest), startup (15 runs, 1810 s), linereg (21 runs, 1624 s), tempco (3 runs, 928 s); the extracted netlists slowed each run four to eight times against the first landing's 148 s in all.
 
 R11. The emitter switches sit in the transmission-gate dead band at ss, -40 C, 1.62 V
   Test: bench switches (row ``emitter_switch_ron``, at most 20 kOhm).
-  Status: met: EMITTER kOhm at ss_cold.
+  Status: met: 7.4 kOhm at ss_cold.
 
 R12. RST_N is asynchronous both ways
   Test: the two-flop synchroniser in rtl/sar_ctrl.sv; bench rst_mid at tt (rows
   ``reset_mid_search_*``).
-  Status: met at tt (skew 0 ns, code 32, READY RECAL us after the new rise). ss_cold, ff_hot and the
+  Status: met at tt (skew 0 ns, code 32, READY 130.2 us after the new rise). ss_cold, ff_hot and the
   release at every phase of CLK come with the logic bench (signoff/pending, logic_bench).
 
 R13. Second-stage and DAC currents mirrored from PG would need stacks of tiny devices
   Test: the DAC's own bias branch; the DAC alone into fixed loads (bench/trim_dac_alone.sp: row
   ``dac_dnl`` under mismatch, R18; ``dac_step`` reported); C_PG printed by the loop bench.
-  Status: met: DNL at most DNL LSB over 10 samples a corner; step STEP nA.
+  Status: met: DNL at most 0.17 LSB over 10 samples a corner; step 3.11-3.26 nA.
 
 Second review: cases 1 and 2
 ----------------------------
@@ -102,13 +102,13 @@ Case 1: start-up at the corners was tested only on a slow ramp
   ``settled_at_hold_fast_ramp``), and prints the drift of the mirror's drive v(VDDA) - v(PG) over the
   5 us before HOLD rises (rows ``settled_at_hold``, ``settled_at_hold_fast_ramp``, at most 1 mV). The
   first settle is now 60 cycles (crossings, below).
-  Status: SETTLE_STATUS
+  Status: met with the 200 us ramp (at most 0.005 mV) and at tt and ff_hot with the 1 us ramp (0 mV); missed at ss_cold with the 1 us ramp on the extracted cells, 1.44 mV (signoff/pending; doc/failures.md). t_ready 121.6-124.0 us, 130.5-130.7 us with the 1 us ramp.
 
 Case 2: CMP_OUT had no defined level while the sense inverter was off
   cal_switches clamps CMP_OUT to VSSA whenever CMP is 0; rows ``cmp_out_clamped`` (at most 10 mV) and
   ``sense_inverter_off`` (at most 1 nA); the planted fault tests/faults/sense_inverter_always_on.patch
   fails the latter.
-  Status: met: CMPOUT mV, INVOFF nA; the fault is caught.
+  Status: met: at most 1.4e-5 mV and 0.13 nA; the fault is caught.
 
 Third review: R14 to R25
 ------------------------
@@ -118,9 +118,8 @@ R14. R1 and R2 at a width the kit does not characterise
   value), same counts; the drawn core extracts them as the kit's fixed-width device. Test: bench r2r1
   (K = R2/R1 from the drops to the labelled nets E2 and E3), row ``r2_r1_sigma`` with 30 samples
   (reported) beside ``r2_r1_ratio``; calmc's ``cal_spread`` and its stretch row.
-  Status: R2/R1 sigma R2R1 (30 seeds, extracted core; the review's estimate 0.16%); cal_spread
-  CALSPREAD sigma/mean (3 sigma CAL3S%), the 0.5% stretch missed (signoff/pending,
-  stretch_cal_spread).
+  Status: R2/R1 sigma 0.096% (30 seeds, extracted core; the review's estimate 0.16%); cal_spread
+  0.00165 sigma/mean (3 sigma 0.50%), which meets the 0.5% stretch row just (0.00165 against 0.00167); 0.65% at 3 sigma before this issue.
 
 R15. Start-up can lock into a relaxation oscillation at high supply and cold
   Fix: the injector is two W0.42/L16 devices in series, about the core's own current, in place of one
@@ -129,7 +128,7 @@ R15. Start-up can lock into a relaxation oscillation at high supply and cold
   ``t_ready_high_supply_fast_ramp``, ``vref_error_ready_high_supply`` (VREF error while READY is
   high, at most 0.5%), ``injector_after_high_supply`` (at most 1 nA), and the kick bench's
   ``release_kick_high_supply`` (codes 0 and 63).
-  Status: R15_STATUS
+  Status: met: t_ready 130.7 us, VREF error while READY is high 0.0006%, 0.0025 nA out of PG after READY, kick 2.53-2.75 mV at codes 0 and 63 (before the fix: VREF 4.9% low, t_ready 155 us, kick 41.6 mV, 1197 nA).
 
 R16. A slow supply ramp makes READY lie, and a slower one calibrates below the range
   Fix: a replica of the Miller capacitor in the OTA (CR_1..4, switched out in CMP by MSR) feeds
@@ -140,7 +139,7 @@ R16. A slow supply ramp makes READY lie, and a slower one calibrates below the r
   flat, at most 1.5 LSB), ``slow_ramp_t_ready`` (clamped at zero where the part is ready before VDDA
   reaches 1.62 V). The bench raises its largest step to 1 us on slow ramps and stops the clock after
   READY.
-  Status: R16_STATUS
+  Status: met at every corner: VREF error while READY is high at most 0.0074% (0.51% before, tt), post-trim offset 0.72-0.74 LSB once flat, t_ready 88.2-95.9 us with the 1 ms ramp and 0 with the 5 ms ramp (the part is ready before VDDA reaches 1.62 V; at 1.62 V the whole calibration runs below the range and finds a right code).
 
 R17. The comparator bench decided at the wrong level and its down case could not fail
   Fix: the bench reads CMP_OUT of cal_switches, the SAR's own input, both directions, at the W-th
@@ -149,13 +148,13 @@ R17. The comparator bench decided at the wrong level and its down case could not
 
 R18. The DAC DNL row could not fail
   Fix: row ``dac_dnl`` runs under fixed-seed mismatch, 10 samples at each corner, on the DAC alone.
-  Status: met: DNL LSB at most (limit 1); signoff/trim_dac.toml holds the drawn DAC to 0.5 LSB
-  (TDNL).
+  Status: met: 0.17 LSB at most (limit 1); signoff/trim_dac.toml holds the drawn DAC to 0.5 LSB
+  (0.17 LSB at most, its own run).
 
 R19. The release kick was measured against a baseline that had drooped
   Fix: startup and kick read the kick against the mirror's drive 20 ns before HOLD rises, and print
   the droop over the hold (``hold_droop``, reported).
-  Status: droop DROOP mV; the kick itself under R2.
+  Status: droop -0.17 to 0.04 mV; the kick itself under R2.
 
 R20. The reset test sees unknown outputs when RST_N is low from time zero without an edge
   Not built: the reset test comes with the logic bench (signoff/pending, logic_bench; row
@@ -171,7 +170,7 @@ R22. The drawn cells' own configurations need benches that fit
   with the input centred by a bisection of op runs; row ``a0_db``, at least 80 dB),
   signoff/trim_dac.toml (bench/trim_dac_alone.sp: step and DNL into fixed 0.46 V loads, 10 samples a
   corner; row ``dnl_lsb``, at most 0.5 LSB). DRC in KLayout's and Magic's rules and LVS in each.
-  Status: ANALOG_STATUS
+  Status: each PASS in CI: bgr_core 95 devices matched, mirror ratio error at most 0.025%, 23,789 um^2, 983 fF of wiring, the planted layout fault (tests/faults/bgr_core_dropped_r1_unit.patch, a strap across one R1 unit) caught by LVS; ota 71 devices matched, a0 87.2-92.9 dB, 38,460 um^2, 3,893 fF; trim_dac 92 devices matched, DNL at most 0.17 LSB, 10,138 um^2, 1,482 fF. Zero DRC errors in KLayout's and Magic's rules for each (density and antenna rules are not run).
 
 R23. The filter pole is wrong at 85 C in every bench
   Fix: ngspice drops the res_xhigh_po body's coefficient, and a deck cannot reach the kit's sheet
@@ -179,11 +178,11 @@ R23. The filter pole is wrong at 85 C in every bench
   copy of out_filter gives ngspice's pole, the card's coefficients give the true one, and the part of
   the result that passes the filter is scaled by their ratio (bench/psrr.sp, bench/noise.sp say how).
   Status: PSRR at 1 MHz reads 1.1-1.3 dB below ngspice's own figure at ff_hot (psrr_ng_db beside
-  psrr_1mhz_db); noise NOISE uVrms at ff_hot against ngspice's 16 (vn_ng_uvrms).
+  psrr_1mhz_db); noise 19.7 uVrms at ff_hot against ngspice's own 16 (vn_ng_uvrms); PSRR at 1 MHz 67.5 / 73.7 / 61.8 dB at tt / ss_cold / ff_hot.
 
 R24. The DAC's bit inverters leak at ff_hot
   Fix: the six bit inverters' PMOS at L 0.35 um. Test: iq at tt (locked row ``iq``).
-  Status: iq IQ uA at tt.
+  Status: iq 15.1 uA at tt.
 
 R25. The kit's MIM generator stops at 30 um
   Fix: Cc as four 27.3 um units (CC_1..4; the replica CR_1..4 likewise), drawn by the generator at

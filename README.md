@@ -40,28 +40,35 @@ doc/records/ the recorded sweeps (the crossings of the operating range, review R
 
 ## Results
 
-The specification's rows, copied from spec/table.md that signoff wrote in the CI run of commit 7602888 (`bash .ci/run` in a fresh clone, 2026-12-25); the design review's own rows of that run are in docs/review.md, and what is not met or not built yet is in signoff/pending. The verdict of that run was SIGNOFF OPEN: every binding row on transistors met at every corner it names, the rows of the model, the logic's bench and the flow open (not built yet). 'On the schematic': no block is drawn yet, so the rows that name the extracted core are judged on the schematic until it is.
+The specification's rows, copied by tools/readme_table.py from spec/table.md that signoff wrote in the
+CI run of commit 5883f4b (`bash .ci/run` in a fresh clone with an empty HOME, 2026-12-25, 1359 s). The
+verdict of that run was SIGNOFF OPEN for signoff/sievetrimref.toml and SIGNOFF PASS for each drawn
+cell's configuration. Every bench ran on the extracted bgr_core, ota and trim_dac; signoff words a row
+'on the schematic' while any cell of the run is still schematic (startup, cal_switches and out_filter
+are). The design reviews' own rows of that run are in doc/design_review.rst; what is not met or not
+built yet (the model, the logic's bench, reset test and flow, the datasheet, three review rows on the
+extracted cells, two findings at the crossings) is in signoff/pending.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Calibrated Vref mismatch spread at 27 C, typical (3 sigma at most 1.0% of the mean; schematic, logic in the loop) | at most 0.0033333 | 0.0021668 | sigma/mean | tt, sigma/mean of 30 samples | 0.0021668 | 0.0021668 | met on the schematic |
-| Box-method tempco, -40 to 85 C, code found at 27 C held (extracted core) | at most 60 | 25.82 | ppm/C | ff_hot | 22.47 | 25.82 | met on the schematic |
-| Line regulation, 1.62 to 1.98 V, at -40 and 85 C (schematic) | at most 4 | 0.3346 | mV/V | ss_cold temp=85 | 0.050629 | 0.3346 | met on the schematic |
-| PSRR at 1 MHz at the filtered output (extracted core) | at least 35 | 59.769 | dB | ff_hot | 59.769 | 69.234 | met on the schematic |
-| Phase margin of the trimmed OTA loop (extracted core) | at least 45 | 63.514 | deg | ff_hot | 63.514 | 70.142 | met on the schematic |
-| Supply at 1.62 V to ready high with Vref within 0.5% of final (whole circuit, schematic) | at most 150 | 113.97 | us | ff_hot | 111.62 | 113.97 | met on the schematic |
-| Analog supply current after calibration at 1.8 V, 27 C, typical (schematic) | at most 60 | 14.881 | uA | tt | 14.881 | 14.881 | met on the schematic |
+| Calibrated Vref mismatch spread at 27 C, typical (3 sigma at most 1.0% of the mean; schematic, logic in the loop) | at most 0.0033333 | 0.0016516 | sigma/mean | tt, sigma/mean of 30 samples | 0.0016516 | 0.0016516 | met on the schematic |
+| Box-method tempco, -40 to 85 C, code found at 27 C held (extracted core) | at most 60 | 22.97 | ppm/C | ff_hot | 20.07 | 22.97 | met on the schematic |
+| Line regulation, 1.62 to 1.98 V, at -40 and 85 C (schematic) | at most 4 | 0.38668 | mV/V | ss_cold temp=85 | 0.10452 | 0.38668 | met on the schematic |
+| PSRR at 1 MHz at the filtered output (extracted core) | at least 35 | 61.798 | dB | ff_hot | 61.798 | 73.646 | met on the schematic |
+| Phase margin of the trimmed OTA loop (extracted core) | at least 45 | 57.784 | deg | ff_hot | 57.784 | 64.512 | met on the schematic |
+| Supply at 1.62 V to ready high with Vref within 0.5% of final (whole circuit, schematic) | at most 150 | 123.97 | us | ff_hot | 121.62 | 123.97 | met on the schematic |
+| Analog supply current after calibration at 1.8 V, 27 C, typical (schematic) | at most 60 | 15.134 | uA | tt | 15.134 | 15.134 | met on the schematic |
 | Model against transistors on calibrated Vref from -40 to 85 C (largest difference) | at most 1.5 |  | mV |  |  |  | not measured |
 | SAR logic: failures of its self-checking bench | at most 0 |  | failures |  |  |  | not measured |
 | SAR logic: unknown outputs after reset in Icarus | at most 0 |  | outputs |  |  |  | not measured |
 | SAR logic through the stock OpenROAD flow: violations after detailed routing | at most 0 |  | violations |  |  |  | not measured |
 | SAR logic: worst setup slack at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | SAR logic: worst hold slack at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Calibrated Vref mismatch spread at 27 C, typical: stretch, 3 sigma at most 0.5% of the mean | at most 0.0016667 | 0.0021668 | sigma/mean | tt, sigma/mean of 30 samples | 0.0021668 | 0.0021668 | missed on the schematic (stretch) |
-| Integrated output noise, 1 kHz to 1 MHz (.noise estimate): stretch | at most 30 | 16.238 | uVrms | ff_hot | 9.3453 | 16.238 | met on the schematic (stretch) |
-| OTA offset before trim, mean and 3 sigma (reported) | no limit | -1.351 | mV | tt, 3sigma of 30 samples | -1.351 | 1.5968 | measured on the schematic (stretch) |
-| OTA offset after trim, from the same samples, mean and 3 sigma (reported) | no limit | -0.076972 | mV | tt, 3sigma of 30 samples | -0.076972 | 0.19604 | measured on the schematic (stretch) |
-| Calibrated Vref at each corner: process-corner spread (reported, not bound) | no limit | 1.2273 | V | tt | 1.2245 | 1.2273 | measured on the schematic (stretch) |
+| Calibrated Vref mismatch spread at 27 C, typical: stretch, 3 sigma at most 0.5% of the mean | at most 0.0016667 | 0.0016516 | sigma/mean | tt, sigma/mean of 30 samples | 0.0016516 | 0.0016516 | met on the schematic (stretch) |
+| Integrated output noise, 1 kHz to 1 MHz (.noise estimate): stretch | at most 30 | 19.721 | uVrms | ff_hot | 9.0111 | 19.721 | met on the schematic (stretch) |
+| OTA offset before trim, mean and 3 sigma (reported) | no limit | -1.4518 | mV | tt, 3sigma of 30 samples | -1.4518 | 1.6591 | measured on the schematic (stretch) |
+| OTA offset after trim, from the same samples, mean and 3 sigma (reported) | no limit | -0.07188 | mV | tt, 3sigma of 30 samples | -0.07188 | 0.2165 | measured on the schematic (stretch) |
+| Calibrated Vref at each corner: process-corner spread (reported, not bound) | no limit | 1.2267 | V | tt | 1.225 | 1.2267 | measured on the schematic (stretch) |
 | Mismatch yield that the model predicts against the 1.0% spread (reported) | no limit |  | % |  |  |  | not measured (stretch) |
 
 ## Set-up
