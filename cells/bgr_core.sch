@@ -198,27 +198,27 @@ C {sky130_fd_pr/res_high_po.sym} 1440 0 0 0 {name=R1_1 spiceprefix=X model=res_h
 C {devices/lab_pin.sym} 1440 30 0 0 {name=l32_M lab=r1_1}
 C {devices/lab_pin.sym} 1440 -30 0 0 {name=l32_P lab=VB}
 C {devices/lab_pin.sym} 1420 0 0 1 {name=l32_B lab=VSSA}
-T {R1_1: R1 = 5 units of 4.36 kOhm with heads at the kit's precision width W 2.85 um (L 37 um keeps the W1.7/L21.6 value): I = VT ln8/R1 = 2.5 uA at 27 C; 527 um2 of body against 184 at W 1.7 (R2/R1 sigma over 30 seeds in doc/records/r2_r1_sigma.md)} 1480 -20 0 0 0.2 0.2 {}
+T {R1_1: R1 = 5 units of 4.36 kOhm with heads at the kit's precision width W 2.85 um (L 37 um keeps the W1.7/L21.6 value): I = VT ln8/R1 = 2.5 uA at 27 C; 527 um2 of body against 184 at W 1.7 (R2/R1 sigma 0.096% over 30 seeds on the drawn core: row r2_r1_sigma, CI run of 5883f4b)} 1480 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1440 120 0 0 {name=R1_2 spiceprefix=X model=res_high_po W=2.85 L=37 mult=1}
 C {devices/lab_pin.sym} 1440 150 0 0 {name=l33_M lab=r1_2}
 C {devices/lab_pin.sym} 1440 90 0 0 {name=l33_P lab=r1_1}
 C {devices/lab_pin.sym} 1420 120 0 1 {name=l33_B lab=VSSA}
-T {R1_2: R1 = 5 units of 4.36 kOhm with heads at the kit's precision width W 2.85 um (L 37 um keeps the W1.7/L21.6 value): I = VT ln8/R1 = 2.5 uA at 27 C; 527 um2 of body against 184 at W 1.7 (R2/R1 sigma over 30 seeds in doc/records/r2_r1_sigma.md)} 1480 100 0 0 0.2 0.2 {}
+T {R1_2: R1 = 5 units of 4.36 kOhm with heads at the kit's precision width W 2.85 um (L 37 um keeps the W1.7/L21.6 value): I = VT ln8/R1 = 2.5 uA at 27 C; 527 um2 of body against 184 at W 1.7 (R2/R1 sigma 0.096% over 30 seeds on the drawn core: row r2_r1_sigma, CI run of 5883f4b)} 1480 100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1440 240 0 0 {name=R1_3 spiceprefix=X model=res_high_po W=2.85 L=37 mult=1}
 C {devices/lab_pin.sym} 1440 270 0 0 {name=l34_M lab=r1_3}
 C {devices/lab_pin.sym} 1440 210 0 0 {name=l34_P lab=r1_2}
 C {devices/lab_pin.sym} 1420 240 0 1 {name=l34_B lab=VSSA}
-T {R1_3: R1 = 5 units of 4.36 kOhm with heads at the kit's precision width W 2.85 um (L 37 um keeps the W1.7/L21.6 value): I = VT ln8/R1 = 2.5 uA at 27 C; 527 um2 of body against 184 at W 1.7 (R2/R1 sigma over 30 seeds in doc/records/r2_r1_sigma.md)} 1480 220 0 0 0.2 0.2 {}
+T {R1_3: R1 = 5 units of 4.36 kOhm with heads at the kit's precision width W 2.85 um (L 37 um keeps the W1.7/L21.6 value): I = VT ln8/R1 = 2.5 uA at 27 C; 527 um2 of body against 184 at W 1.7 (R2/R1 sigma 0.096% over 30 seeds on the drawn core: row r2_r1_sigma, CI run of 5883f4b)} 1480 220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1440 360 0 0 {name=R1_4 spiceprefix=X model=res_high_po W=2.85 L=37 mult=1}
 C {devices/lab_pin.sym} 1440 390 0 0 {name=l35_M lab=r1_4}
 C {devices/lab_pin.sym} 1440 330 0 0 {name=l35_P lab=r1_3}
 C {devices/lab_pin.sym} 1420 360 0 1 {name=l35_B lab=VSSA}
-T {R1_4: R1 = 5 units of 4.36 kOhm with heads at the kit's precision width W 2.85 um (L 37 um keeps the W1.7/L21.6 value): I = VT ln8/R1 = 2.5 uA at 27 C; 527 um2 of body against 184 at W 1.7 (R2/R1 sigma over 30 seeds in doc/records/r2_r1_sigma.md)} 1480 340 0 0 0.2 0.2 {}
+T {R1_4: R1 = 5 units of 4.36 kOhm with heads at the kit's precision width W 2.85 um (L 37 um keeps the W1.7/L21.6 value): I = VT ln8/R1 = 2.5 uA at 27 C; 527 um2 of body against 184 at W 1.7 (R2/R1 sigma 0.096% over 30 seeds on the drawn core: row r2_r1_sigma, CI run of 5883f4b)} 1480 340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1440 480 0 0 {name=R1_5 spiceprefix=X model=res_high_po W=2.85 L=37 mult=1}
 C {devices/lab_pin.sym} 1440 510 0 0 {name=l36_M lab=E2}
 C {devices/lab_pin.sym} 1440 450 0 0 {name=l36_P lab=r1_4}
 C {devices/lab_pin.sym} 1420 480 0 1 {name=l36_B lab=VSSA}
-T {R1_5: R1 = 5 units of 4.36 kOhm with heads at the kit's precision width W 2.85 um (L 37 um keeps the W1.7/L21.6 value): I = VT ln8/R1 = 2.5 uA at 27 C; 527 um2 of body against 184 at W 1.7 (R2/R1 sigma over 30 seeds in doc/records/r2_r1_sigma.md)} 1480 460 0 0 0.2 0.2 {}
+T {R1_5: R1 = 5 units of 4.36 kOhm with heads at the kit's precision width W 2.85 um (L 37 um keeps the W1.7/L21.6 value): I = VT ln8/R1 = 2.5 uA at 27 C; 527 um2 of body against 184 at W 1.7 (R2/R1 sigma 0.096% over 30 seeds on the drawn core: row r2_r1_sigma, CI run of 5883f4b)} 1480 460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1440 600 0 0 {name=R2_1 spiceprefix=X model=res_high_po W=2.85 L=37 mult=1}
 C {devices/lab_pin.sym} 1440 630 0 0 {name=l37_M lab=r2_1}
 C {devices/lab_pin.sym} 1440 570 0 0 {name=l37_P lab=VREF_CORE}

@@ -24,8 +24,9 @@ R1. The comparator cannot resolve half an LSB in a 2-cycle wait
   ``comparator_resolve``, at most W = 3 us), and right at the W-th clock edge (row
   ``comparator_decision``); calmc's share of samples within one LSB (``trim_within_lsb``, reported).
   Status: met at the three corners, resolve 1.56 / 0.99 / 2.48 us at tt / ss_cold / ff_hot; 30 of 30 calmc samples within one LSB. At the
-  crossings ss 85 C (1.62 and 1.98 V) and fs 27 C the up case needs 3.5-4.0 us and CMP_OUT is wrong at
-  the third edge (doc/records/crossings.md): listed in signoff/pending (crossings_comparator).
+  crossings (doc/records/crossings.md) the worst is 2.70 us at ss, 1.62 V, 85 C, 10% under W, and
+  CMP_OUT is right at the third edge everywhere; the record committed in 8f81dbf, before OUT's column moved
+  away from TRIMP in the drawn OTA, had 3.5-4.0 us there and at ss, 1.98 V, 85 C and fs, 27 C.
 
 R2. The release kicks PG, and the benches read VREF before it settles
   Test: startup's pg_kick_mv (row ``release_kick``), bench kick with TRIM forced to 0 and 63 (row
@@ -54,7 +55,7 @@ R6. A PTAT trim step leaves trimmed parts with a tempco slope
   Test: ``make record-r6`` (tools/record_r6.py), record doc/records/r6_tempco_mismatch.md: the 30 calmc
   seeds, each trimmed at 27 C and swept from -40 to 85 C with its code held; the DAC step at -40, 27
   and 85 C.
-  Status: met in the record: the worst of the 30 trimmed samples is 35.7 ppm/C, mean 21.8, sigma 4.9 (limit 60); the DAC's LSB at the OTA input is 93.3% at -40 C and 110.2% at 85 C of its 27 C value (see the record for its commit). The model's step(T) comes with the model (signoff/pending,
+  Status: met in the record: the worst of the 30 trimmed samples is 33.9 ppm/C, mean 22.0, sigma 4.4 (limit 60); the DAC's LSB at the OTA input is 93.3% at -40 C and 110.2% at 85 C of its 27 C value (see the record for its commit). The model's step(T) comes with the model (signoff/pending,
   model).
 
 R7. An injector that senses VREF_CORE's voltage hands over at sub-nanoamp current
@@ -198,13 +199,16 @@ ss and ff at the other supply and temperature ends, sf and fs at 1.8 V and 27 C 
 and each process extreme against passives of the other; the record is doc/records/crossings.md. What
 it found, traced:
 
-- First settle at ss, 1.98 V: the supply's ramp ends 7 us before a 50-cycle settle did, and the OTA's
+- First settle at ss, 1.98 V (the record of 8f81dbf): the supply's ramp ends 7 us before a 50-cycle settle did, and the OTA's
   ramp mirror lets go with a tau of about 3 us: 2.4-3.4 mV of drift before the hold. Mended: 60
   cycles (t_ready up by 10 us); kept as row ``settled_at_hold_high_supply`` (ss_cold at 1.98 V, -40
   and 85 C).
-- Comparator at ss 85 C and fs 27 C: see R1; listed (signoff/pending, crossings_comparator).
-- Release kick at 85 C with res high (ff) and at ss, 1.98 V, 85 C: 5.6-7.2 mV; the same mechanism
-  as the kick at ff_hot under R2 (OUT's node capacitance, doc/failures.md); listed with it.
+- Comparator at ss 85 C and fs 27 C: 3.5-4.0 us against W = 3 in the record committed in 8f81dbf; with OUT's
+  column away from TRIMP in the drawn OTA (the change made for the kick) the worst is 2.70 us at ss,
+  1.62 V, 85 C, and every decision at the third edge is right.
+- Release kick at 85 C with res high (ff) and at ss, 1.98 V, 85 C: 5.4-6.6 mV; the same mechanism as
+  the kick at ff_hot under R2 (OUT's node capacitance, doc/failures.md); listed with it
+  (signoff/pending, crossings_kick).
 - Within 10% of a bound: the OTA's open-loop gain at ff, 1.62 V, 85 C and at ff with res high (86.6
   and 87.5 dB against 80): the second stage's output resistance falls when hot and fast; the loop's
   gain and line regulation there are met with margin (the record's loop and linereg rows).

@@ -47,7 +47,7 @@ cell's configuration. Every bench ran on the extracted bgr_core, ota and trim_da
 'on the schematic' while any cell of the run is still schematic (startup, cal_switches and out_filter
 are). The design reviews' own rows of that run are in doc/design_review.rst; what is not met or not
 built yet (the model, the logic's bench, reset test and flow, the datasheet, three review rows on the
-extracted cells, two findings at the crossings) is in signoff/pending.
+extracted cells, the release kick at two crossings) is in signoff/pending.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
