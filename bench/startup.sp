@@ -7,8 +7,9 @@ sievetrimref startup: supply ramp, power-on reset at 1.55 V, calibration, READY
 * once READY is high its state no longer moves, so a clock running through the rest of a slow ramp
 * would only add simulation steps.
 * The run ends 155 us after RST_N or 30 us after the ramp's end, whichever is later, so that a slow ramp
-* ends flat. The largest step is 50 ns, raised to 1 us before the clock starts when the ramp is slower
-* than 500 us (nothing switches then; the supply moves by at most 4 mV a step).
+* ends flat. The largest step is 50 ns, raised to 1 us for the whole run when the ramp is slower than
+* 500 us (the slow-ramp rows only: the supply moves by at most 4 mV a step, and the clock's edges and
+* the SAR's events still set breakpoints where anything switches).
 *   t0             VDDA first at 1.62 V less 1 mV; final = v(VREF_CORE) at the end of the run
 *   t_ready_us     the later of READY rising and VREF entering final +-0.5% for good, less t0; zero
 *                  when both happen before VDDA reaches 1.62 V (a slow ramp: the part is ready before

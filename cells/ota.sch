@@ -347,19 +347,19 @@ T {RZ: nulling resistor, about 61 kOhm (2.7/gm5): Miller zero into the left half
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2160 840 0 0 {name=CC_1 spiceprefix=X model=cap_mim_m3_1 W=27.3 L=27.3 MF=1}
 C {devices/lab_pin.sym} 2160 810 0 0 {name=l55_c0_1 lab=CCF}
 C {devices/lab_pin.sym} 2160 870 0 0 {name=l55_c1_1 lab=NZ}
-T {CC_1: Miller capacitor unit 1 of 4, together about 6 pF (the area and nearly the perimeter of one 55 um plate): crossover 185 kHz with loop factor 0.4 (ota_ol, tt); units of at most 30 um a side, the kit generator's limit (review R25); top plate (metal 4) on CCF, the plate that floats in CMP, as the bottom plate's capacitance to the substrate took charge from Cc while it floated (release kick 6.8 mV at ff_hot, extracted)} 2200 820 0 0 0.2 0.2 {}
+T {CC_1: Miller capacitor unit 1 of 4, together about 6 pF (the area and nearly the perimeter of one 55 um plate): crossover 185 kHz with loop factor 0.4 (ota_ol, tt); units of at most 30 um a side, the kit generator's limit (review R25); top plate (metal 4) on CCF, the plate that floats in CMP, so that it carries the least stray capacitance (17 fF extracted against 59 as the bottom plate)} 2200 820 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2160 960 0 0 {name=CC_2 spiceprefix=X model=cap_mim_m3_1 W=27.3 L=27.3 MF=1}
 C {devices/lab_pin.sym} 2160 930 0 0 {name=l55_c0_2 lab=CCF}
 C {devices/lab_pin.sym} 2160 990 0 0 {name=l55_c1_2 lab=NZ}
-T {CC_2: Miller capacitor unit 2 of 4, together about 6 pF (the area and nearly the perimeter of one 55 um plate): crossover 185 kHz with loop factor 0.4 (ota_ol, tt); units of at most 30 um a side, the kit generator's limit (review R25); top plate (metal 4) on CCF, the plate that floats in CMP, as the bottom plate's capacitance to the substrate took charge from Cc while it floated (release kick 6.8 mV at ff_hot, extracted)} 2200 940 0 0 0.2 0.2 {}
+T {CC_2: Miller capacitor unit 2 of 4, together about 6 pF (the area and nearly the perimeter of one 55 um plate): crossover 185 kHz with loop factor 0.4 (ota_ol, tt); units of at most 30 um a side, the kit generator's limit (review R25); top plate (metal 4) on CCF, the plate that floats in CMP, so that it carries the least stray capacitance (17 fF extracted against 59 as the bottom plate)} 2200 940 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2160 1080 0 0 {name=CC_3 spiceprefix=X model=cap_mim_m3_1 W=27.3 L=27.3 MF=1}
 C {devices/lab_pin.sym} 2160 1050 0 0 {name=l55_c0_3 lab=CCF}
 C {devices/lab_pin.sym} 2160 1110 0 0 {name=l55_c1_3 lab=NZ}
-T {CC_3: Miller capacitor unit 3 of 4, together about 6 pF (the area and nearly the perimeter of one 55 um plate): crossover 185 kHz with loop factor 0.4 (ota_ol, tt); units of at most 30 um a side, the kit generator's limit (review R25); top plate (metal 4) on CCF, the plate that floats in CMP, as the bottom plate's capacitance to the substrate took charge from Cc while it floated (release kick 6.8 mV at ff_hot, extracted)} 2200 1060 0 0 0.2 0.2 {}
+T {CC_3: Miller capacitor unit 3 of 4, together about 6 pF (the area and nearly the perimeter of one 55 um plate): crossover 185 kHz with loop factor 0.4 (ota_ol, tt); units of at most 30 um a side, the kit generator's limit (review R25); top plate (metal 4) on CCF, the plate that floats in CMP, so that it carries the least stray capacitance (17 fF extracted against 59 as the bottom plate)} 2200 1060 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2160 1200 0 0 {name=CC_4 spiceprefix=X model=cap_mim_m3_1 W=27.3 L=27.3 MF=1}
 C {devices/lab_pin.sym} 2160 1170 0 0 {name=l55_c0_4 lab=CCF}
 C {devices/lab_pin.sym} 2160 1230 0 0 {name=l55_c1_4 lab=NZ}
-T {CC_4: Miller capacitor unit 4 of 4, together about 6 pF (the area and nearly the perimeter of one 55 um plate): crossover 185 kHz with loop factor 0.4 (ota_ol, tt); units of at most 30 um a side, the kit generator's limit (review R25); top plate (metal 4) on CCF, the plate that floats in CMP, as the bottom plate's capacitance to the substrate took charge from Cc while it floated (release kick 6.8 mV at ff_hot, extracted)} 2200 1180 0 0 0.2 0.2 {}
+T {CC_4: Miller capacitor unit 4 of 4, together about 6 pF (the area and nearly the perimeter of one 55 um plate): crossover 185 kHz with loop factor 0.4 (ota_ol, tt); units of at most 30 um a side, the kit generator's limit (review R25); top plate (metal 4) on CCF, the plate that floats in CMP, so that it carries the least stray capacitance (17 fF extracted against 59 as the bottom plate)} 2200 1180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2880 840 0 0 {name=CR_1 spiceprefix=X model=cap_mim_m3_1 W=27.3 L=27.3 MF=1}
 C {devices/lab_pin.sym} 2880 810 0 0 {name=l57_c0_1 lab=CRF}
 C {devices/lab_pin.sym} 2880 870 0 0 {name=l57_c1_1 lab=X}

@@ -203,8 +203,8 @@ it found, traced:
   ramp mirror lets go with a tau of about 3 us: 2.4-3.4 mV of drift before the hold. Mended: 60
   cycles (t_ready up by 10 us); kept as row ``settled_at_hold_high_supply`` (ss_cold at 1.98 V, -40
   and 85 C).
-- Comparator at ss 85 C and fs 27 C: 3.5-4.0 us against W = 3 in the record committed in 8f81dbf; with OUT's
-  column away from TRIMP in the drawn OTA (the change made for the kick) the worst is 2.70 us at ss,
+- Comparator at ss 85 C and fs 27 C: 3.5-4.0 us against W = 3 in the record committed in 8f81dbf; after the drawn OTA's
+  two changes made for the kick (the floating plates on top, OUT's column away from TRIMP) the worst is 2.70 us at ss,
   1.62 V, 85 C, and every decision at the third edge is right.
 - Release kick at 85 C with res high (ff) and at ss, 1.98 V, 85 C: 5.4-6.6 mV; the same mechanism as
   the kick at ff_hot under R2 (OUT's node capacitance, doc/failures.md); listed with it

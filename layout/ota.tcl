@@ -66,9 +66,10 @@ proc dev {name type x y args} {
 }
 
 # ------------------------------------------------------------------ spine, channels, stubs
-# Column order: OUT first, beside VSSA only, and TRIMP between two quiet bias columns: with OUT and
-# TRIMP side by side over the cell's height they coupled 16 fF across the second stage, which acts in
-# CMP with Cc out and doubled the release kick at ff_hot (3.7 to 6.7 mV; doc/failures.md)
+# Column order: OUT first, beside VSSA only, and TRIMP between two quiet bias columns: side by side
+# over the cell's height OUT and TRIMP coupled 16 fF across the second stage (now 6 fF); the release
+# kick at ff_hot, code 0, fell from 6.72 to 6.39 mV with it, the rest being OUT's node capacitance
+# (doc/failures.md)
 set SPINE {OUT VSSA VDDA PG INP INN CMP CMPB EQ NB TRIMP NCAS TRIMN PB PB2 PC TAIL NW VBC CCF CRF X X2 NZ}
 set SX0 0.0
 set i 0
@@ -423,9 +424,9 @@ set yCCb [expr {$yRb + 3.5}]
 set yU $yRt
 lassign [mimgroup {xCC_1 xCC_2 xCC_3 xCC_4} $xCC $yCCb $yU] xCCe yCCbot yCCtop xCCl
 # The floating plate in CMP (CCF) is the top plate, metal 4, whose capacitance to the substrate is
-# small; the bottom plate (metal 3, tens of fF to the substrate) is NZ, which RZ drives at all times.
-# With CCF on the bottom plate, that capacitance took charge from Cc while CCF floated and the release
-# kick grew from 3.7 to 6.8 mV at ff_hot (doc/failures.md).
+# small (17 fF extracted, 59 as the bottom plate); the bottom plate (metal 3) is NZ, which RZ drives
+# at all times. It was tried against the release kick, which it did not move (doc/failures.md); it
+# stays as the plate that floats should carry the least stray charge.
 # CCF: the U of the Cc group's top plates to the spine in metal 4
 sp_m4 CCF [expr {$xCC + 3.0}] $yU
 # NZ: the Cc group's bottom plate to the spine
