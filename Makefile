@@ -12,7 +12,7 @@ DRAWN := bgr_core ota trim_dac
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlists cosim layouts layout-png tt test record-r6 crossings clean
+.PHONY: all netlists cosim layouts layout-png tt test logic datasheet record-r6 crossings clean
 all: netlists cosim layouts tt
 
 netlists: $(NETLISTS)
@@ -81,6 +81,18 @@ record-r6: netlists cosim layouts
 # (bench/crossings.toml, not run by CI).
 crossings: netlists cosim layouts
 	python3 tools/record_crossings.py doc/records/crossings.md
+
+# The SAR's self-checking bench and reset test in Icarus (signoff runs the same as bench "logic").
+logic:
+	python3 bench/logic.py
+
+# The datasheet's curves (doc/plots/*.png, generated, committed beside doc/plots.py): the plot decks
+# under bench/plots/ at the three corners, and the calibrated spread from a signoff run's calmc samples
+# (RUN, default this tree's last `signoff run`; RUN_NAME says in the plot which run that was).
+RUN ?= build/signoff/sievetrimref
+RUN_NAME ?= $(RUN)
+datasheet: netlists cosim layouts
+	python3 doc/plots.py --run $(RUN) --run-name "$(RUN_NAME)"
 
 clean:
 	rm -rf build spec

@@ -18,10 +18,18 @@
 // Sign convention (the whole IP's): a higher TRIM drives OUT higher in CMP mode; CMP_OUT = 1 while OUT
 // is below the sense threshold, so CMP_OUT = 1 keeps the trial bit.
 //
+// READY rises on rising CLK edge 2 + SETTLE_CYCLES + HOLD_CYCLES + COMPARE_CYCLES + 6 x (1 + W) + 1 +
+// SETTLE2_CYCLES + 1 after RST_N rises (the 131st with the parameters below): 2 edges of the
+// synchroniser, then the steps above.
+//
 // Reset: RST_N clears a two-flop synchroniser at once and is released through it on CLK, so the
-// sequence starts from SETTLE two edges after RST_N rises. Every output is gated by the synchronised
-// reset as well as registered with it, so all outputs take their reset values at once when RST_N falls,
-// at any step (HOLD and CMP fall together: the one-edge release), and are known from time zero.
+// sequence starts from SETTLE two edges after RST_N rises. Every output is gated by the RST_N level
+// and by the synchronised reset, as well as registered with the latter, so all outputs take their reset
+// values (HOLD 0, CMP 0, EQ 0, BYP 1, TRIM 100000, READY 0) at once when RST_N falls, at any step (HOLD
+// and CMP fall together: the one-edge release), and hold them whenever RST_N is low, from time zero,
+// even before any CLK or RST_N edge has reached a flop (review R20). The gating by RST_N is
+// combinational on the asynchronous input, a gate level from the pin to each output; it does not
+// depend on CLK.
 // CMP_OUT is read only into the TRIM bit under trial, which drives nothing inside the sequencer, so a
 // late comparator decision cannot disturb the state.
 
@@ -149,12 +157,16 @@ module sar_ctrl #(
         end
     end
 
-    // Outputs: registered, and forced to their reset values while the synchronised reset is low.
-    assign HOLD  = hold_q & rst_int_n;
-    assign CMP   = cmp_q & rst_int_n;
-    assign EQ    = eq_q & rst_int_n;
-    assign BYP   = byp_q | ~rst_int_n;
-    assign READY = ready_q & rst_int_n;
-    assign TRIM  = rst_int_n ? trim_q : TRIM_RESET;
+    // Outputs: registered, and forced to their reset values while RST_N or the synchronised reset is
+    // low. run_n is combinational on the asynchronous RST_N (review R20): with RST_N low it is 0 even
+    // while rst_int_n is still unknown (no edge yet), so every output is known from time zero.
+    logic run_n;
+    assign run_n = RST_N & rst_int_n;
+    assign HOLD  = hold_q & run_n;
+    assign CMP   = cmp_q & run_n;
+    assign EQ    = eq_q & run_n;
+    assign BYP   = byp_q | ~run_n;
+    assign READY = ready_q & run_n;
+    assign TRIM  = run_n ? trim_q : TRIM_RESET;
 
 endmodule

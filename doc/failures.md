@@ -139,13 +139,20 @@ shares charge with C_PG when OUT comes from the comparator's trip point to PG at
 1: the MIM top plate (metal 4) on CCF, the plate that floats in CMP (its capacitance to the substrate
 fell from 59 to 17 fF): no change (6.72 mV). Attempt 2: OUT's spine column moved beside VSSA only,
 away from TRIMP (OUT to TRIMP 15.8 to 5.9 fF): 6.39 mV with code 0, 5.58 mV at ff_hot in the startup
-bench. Open (signoff/pending): a shorter OUT route, or an EQ level nearer PG.
+bench. Attempt 3 (fix): the charge OUT brings is fixed by its capacitance and its swing (OUT sits at the EQ
+level, 0.436 V, and PG at 0.805 V just before the release at ff_hot, code 0: scratch probe of the kick
+bench), so the kick falls as C_PG grows. Chold went from one 38.7 um MIM (3.0 pF) to six 27.3 um units
+(8.9 pF; C_PG 12.7 to 18.1 pF at ff_hot): 4.50 mV at ff_hot with code 0 (five units: 5.11), 4.10 mV in the
+startup bench at ff_hot; the cost is phase margin, 57.8 to 51.0 deg at ff_hot and 64.5 to 56.5 at
+ss_cold (loop bench; the row asks 45). All from `signoff sim signoff/sievetrimref.toml kick|loop|startup
+--corner ...` in a scratch work tree of bd7a39e with the schematic changed.
 
 **Drift before the hold at ss_cold with a 1 us ramp.** On the extracted cells the mirror's drive moved
 1.43 mV over the 5 us before HOLD rose (limit 1 mV; 0 mV at tt and ff_hot): the core current rises by
 2.5% between 48 and 63 us while the ramp mirror's node X still creeps (scratch trace of the run's
 netlist). A stronger injector (one W0.42 device of L 8 or 16 um) changed it to 1.13-1.29 mV only.
-Open (signoff/pending).
+Attempt 3 (fix): the larger Chold of the kick's attempt 3 above slows PG's last creep as well: 0.82 mV at
+ss_cold with the 1 us ramp (startup bench in the same scratch work tree).
 
 ## Whole circuit
 
