@@ -12,7 +12,7 @@ DRAWN := bgr_core ota trim_dac
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlists cosim layouts layout-png tt test logic datasheet record-r6 crossings clean
+.PHONY: all netlists cosim layouts layout-png tt test logic flow datasheet record-r6 crossings clean
 all: netlists cosim layouts tt
 
 netlists: $(NETLISTS)
@@ -85,6 +85,10 @@ crossings: netlists cosim layouts
 # The SAR's self-checking bench and reset test in Icarus (signoff runs the same as bench "logic").
 logic:
 	python3 bench/logic.py
+
+# sar_ctrl through the stock OpenROAD flow (flow/; signoff runs the same as bench "flow"), in build/flow.
+flow:
+	python3 flow/run.py --work build/flow
 
 # The datasheet's curves (doc/plots/*.png, generated, committed beside doc/plots.py): the plot decks
 # under bench/plots/ at the three corners, and the calibrated spread from a signoff run's calmc samples
