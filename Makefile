@@ -1,7 +1,7 @@
 # sievetrimref: build and test.
 #   make        netlists of the six leaves, the SAR's cosim library, the drawn cells' GDS, and the
 #               whole circuit at tt
-#   make test   signoff on every configuration in signoff/, then the pending list
+#   make test   the model's tests (pytest), signoff on every configuration in signoff/, then the pending list
 SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
@@ -12,7 +12,7 @@ DRAWN := bgr_core ota trim_dac
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlists cosim layouts layout-png tt test logic flow datasheet record-r6 crossings clean
+.PHONY: all netlists cosim layouts layout-png tt test model-test logic flow datasheet record-r6 crossings clean
 all: netlists cosim layouts tt
 
 netlists: $(NETLISTS)
@@ -60,7 +60,7 @@ tt: netlists cosim
 # pending list. Only SIGNOFF PASS is signed off; OPEN passes CI with its items listed in
 # signoff/pending; FAIL or ERROR fails.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-test: netlists cosim layouts
+test: netlists cosim layouts model-test
 	@status=0; for cfg in $(CONFIGS); do \
 	  name=$$(basename $$cfg .toml); echo "== signoff run $$cfg"; \
 	  signoff run $$cfg 2>&1 | tee build/signoff-$$name.log; \
@@ -81,6 +81,10 @@ record-r6: netlists cosim layouts
 # (bench/crossings.toml, not run by CI).
 crossings: netlists cosim layouts
 	python3 tools/record_crossings.py doc/records/crossings.md
+
+# The model's own arithmetic, no simulation (tests/test_model.py, pytest).
+model-test:
+	python3 -m pytest -q -p no:cacheprovider tests/
 
 # The SAR's self-checking bench and reset test in Icarus (signoff runs the same as bench "logic").
 logic:

@@ -1,0 +1,1 @@
+"""sievetrimref error-and-noise model (sievetrimref_model.py)."""

@@ -191,3 +191,21 @@ deck wrote files named after numbers and read wrong codes); the decks use `gt`, 
 a vector, not a .param: the decks pass parameters with .csparam. Hand-over read at the injector's first
 fall through 10 nA caught a spike at time zero at ff_hot (0.13 of nominal); at its last fall it caught the
 switching edges' spikes; it is now the last fall before HOLD rises.
+
+## Model
+
+**The OTA block's DC sweeps gmin-step at every point.** A DC sweep of the extracted OTA and DAC
+(temperature, code or input) fell back to dynamic gmin stepping at every point, about 1 s a point;
+closing the OTA's output on its input with a servo source made it worse (about 800 Newton steps a
+point, 133 s for 64 codes). Fix (bench/model.py): OUT held at PG by a 0 V source, the offset found
+where OUT's current is zero by secant steps of op runs, `.options itl1=300`; 23 s for the 27 C to
+85 C offsets at tt (helper's scratch runs).
+
+**nutmeg vectors do not cross op runs.** Each `op` opens a new plot, so a `let` vector of the last
+plot is gone after the next op (the first mirror deck's gm/Id read an empty vector). Fix: values that
+cross op runs are nutmeg variables (`set x = "$&v"`), six significant digits.
+
+**The model's filter pole could not see a bypass left on.** Its block run of out_filter swept AC to
+100 kHz only, so a filter whose bypass conducts in run mode (pole near 1 MHz: the planted fault
+tests/faults/filter_bypass_gates_swapped.patch) would have left no -3 dB point, and the bench would
+have stopped instead of printing the moved pole. Fix: the sweep runs to 100 MHz.
