@@ -28,6 +28,8 @@ def fmt(x):
     a = abs(x)
     if a != 0 and (a < 1e-3 or a >= 1e5):
         return f"{x:.3g}"
+    if 99.9 < a < 100:        # a yield in %: its digits are in the nines
+        return f"{x:.7g}"
     return f"{x:.4g}"
 
 

@@ -34,42 +34,46 @@ hold, compare, six bits of search (EQ, then three cycles of wait each), one cycl
 131st rising edge of the 1 MHz clock. The leaves are xschem schematics in cells/, the upper levels hand-written
 SPICE in spice/, the logic in rtl/. bgr_core, ota and trim_dac are drawn as short Magic Tcl scripts in
 layout/ (pictures beside them: layout/NAME.png, made by layout/png.py), extracted and simulated in
-every bench; the other three leaves stay schematic. doc/design_review.rst lists the design reviews'
-findings and the run that shows each, doc/failures.md the design failures met on the way, and
-doc/records/ the recorded sweeps (the crossings of the operating range, review R6).
+every bench; the other three leaves stay schematic. The SAR has a self-checking SystemVerilog bench and
+a reset test in Icarus (bench/logic/, bench/logic.py) and goes through the stock OpenROAD flow (flow/).
+model/ holds the error-and-noise model (doc/model.md), which bench/model.py feeds from block
+simulations and holds against the transistors. doc/datasheet.md is the datasheet, with its curves in
+doc/plots/; doc/design_review.rst lists the design reviews' findings and the run that shows each,
+doc/failures.md the design failures met on the way, and doc/records/ the recorded sweeps (the
+crossings of the operating range, review R6).
 
 ## Results
 
 The specification's rows, copied by tools/readme_table.py from spec/table.md that signoff wrote in the
-CI run of commit 5883f4b (`bash .ci/run` in a fresh clone with an empty HOME, 2026-12-25, 1359 s). The
-verdict of that run was SIGNOFF OPEN for signoff/sievetrimref.toml and SIGNOFF PASS for each drawn
-cell's configuration. Every bench ran on the extracted bgr_core, ota and trim_dac; signoff words a row
-'on the schematic' while any cell of the run is still schematic (startup, cal_switches and out_filter
-are). The design reviews' own rows of that run are in doc/design_review.rst; what is not met or not
-built yet (the model, the logic's bench, reset test and flow, the datasheet, three review rows on the
-extracted cells, the release kick at two crossings) is in signoff/pending.
+CI run of commit 10329db (`bash .ci/run` in a fresh clone with an empty HOME, 2026-12-25, 1225 s). The
+verdict of that run was SIGNOFF PASS for every configuration: signoff/sievetrimref.toml (42 of 42 spec
+items, 3 of 3 planted faults caught) and each drawn cell's. Every bench ran on the extracted bgr_core,
+ota and trim_dac; signoff words a row 'on the schematic' while any cell of the run is still schematic
+(startup, cal_switches and out_filter are). doc/datasheet.md gives every row at every corner, the
+design reviews' own rows beside them, and the curves; signoff/pending, which listed only the datasheet
+at that run, is empty now.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Calibrated Vref mismatch spread at 27 C, typical (3 sigma at most 1.0% of the mean; schematic, logic in the loop) | at most 0.0033333 | 0.0016516 | sigma/mean | tt, sigma/mean of 30 samples | 0.0016516 | 0.0016516 | met on the schematic |
 | Box-method tempco, -40 to 85 C, code found at 27 C held (extracted core) | at most 60 | 22.97 | ppm/C | ff_hot | 20.07 | 22.97 | met on the schematic |
 | Line regulation, 1.62 to 1.98 V, at -40 and 85 C (schematic) | at most 4 | 0.38668 | mV/V | ss_cold temp=85 | 0.10452 | 0.38668 | met on the schematic |
-| PSRR at 1 MHz at the filtered output (extracted core) | at least 35 | 61.798 | dB | ff_hot | 61.798 | 73.646 | met on the schematic |
-| Phase margin of the trimmed OTA loop (extracted core) | at least 45 | 57.784 | deg | ff_hot | 57.784 | 64.512 | met on the schematic |
+| PSRR at 1 MHz at the filtered output (extracted core) | at least 35 | 64.986 | dB | ff_hot | 64.986 | 76.688 | met on the schematic |
+| Phase margin of the trimmed OTA loop (extracted core) | at least 45 | 50.979 | deg | ff_hot | 50.979 | 56.487 | met on the schematic |
 | Supply at 1.62 V to ready high with Vref within 0.5% of final (whole circuit, schematic) | at most 150 | 123.97 | us | ff_hot | 121.62 | 123.97 | met on the schematic |
 | Analog supply current after calibration at 1.8 V, 27 C, typical (schematic) | at most 60 | 15.134 | uA | tt | 15.134 | 15.134 | met on the schematic |
-| Model against transistors on calibrated Vref from -40 to 85 C (largest difference) | at most 1.5 |  | mV |  |  |  | not measured |
-| SAR logic: failures of its self-checking bench | at most 0 |  | failures |  |  |  | not measured |
-| SAR logic: unknown outputs after reset in Icarus | at most 0 |  | outputs |  |  |  | not measured |
-| SAR logic through the stock OpenROAD flow: violations after detailed routing | at most 0 |  | violations |  |  |  | not measured |
-| SAR logic: worst setup slack at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| SAR logic: worst hold slack at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Model against transistors on calibrated Vref from -40 to 85 C (largest difference) | at most 1.5 | 0.03705 | mV | ss_cold | 0.0332 | 0.03705 | met on the schematic |
+| SAR logic: failures of its self-checking bench | at most 0 | 0 | failures | tt | 0 | 0 | met |
+| SAR logic: unknown outputs after reset in Icarus | at most 0 | 0 | outputs | tt | 0 | 0 | met |
+| SAR logic through the stock OpenROAD flow: violations after detailed routing | at most 0 | 0 | violations | tt | 0 | 0 | met |
+| SAR logic: worst setup slack at the slow and fast corners, 5% derate | at least 0 | 5.4277 | ns | tt | 5.4277 | 5.4277 | met |
+| SAR logic: worst hold slack at the slow and fast corners, 5% derate | at least 0 | 0.105 | ns | tt | 0.105 | 0.105 | met |
 | Calibrated Vref mismatch spread at 27 C, typical: stretch, 3 sigma at most 0.5% of the mean | at most 0.0016667 | 0.0016516 | sigma/mean | tt, sigma/mean of 30 samples | 0.0016516 | 0.0016516 | met on the schematic (stretch) |
-| Integrated output noise, 1 kHz to 1 MHz (.noise estimate): stretch | at most 30 | 19.721 | uVrms | ff_hot | 9.0111 | 19.721 | met on the schematic (stretch) |
+| Integrated output noise, 1 kHz to 1 MHz (.noise estimate): stretch | at most 30 | 19.727 | uVrms | ff_hot | 9.0146 | 19.727 | met on the schematic (stretch) |
 | OTA offset before trim, mean and 3 sigma (reported) | no limit | -1.4518 | mV | tt, 3sigma of 30 samples | -1.4518 | 1.6591 | measured on the schematic (stretch) |
-| OTA offset after trim, from the same samples, mean and 3 sigma (reported) | no limit | -0.07188 | mV | tt, 3sigma of 30 samples | -0.07188 | 0.2165 | measured on the schematic (stretch) |
+| OTA offset after trim, from the same samples, mean and 3 sigma (reported) | no limit | -0.071881 | mV | tt, 3sigma of 30 samples | -0.071881 | 0.2165 | measured on the schematic (stretch) |
 | Calibrated Vref at each corner: process-corner spread (reported, not bound) | no limit | 1.2267 | V | tt | 1.225 | 1.2267 | measured on the schematic (stretch) |
-| Mismatch yield that the model predicts against the 1.0% spread (reported) | no limit |  | % |  |  |  | not measured (stretch) |
+| Mismatch yield that the model predicts against the 1.0% spread (reported) | no limit | 99.999 | % | tt | 99.999 | 100 | measured on the schematic (stretch) |
 
 ## Set-up
 
@@ -79,10 +83,17 @@ extracted cells, the release kick at two crossings) is in signoff/pending.
     make record-r6    # recorded, outside CI: 30 mismatch samples trimmed at 27 C and swept -40..85 C
     make crossings    # recorded, outside CI: each block's short bench at the range's crossings
     make layout-png   # the drawn cells' pictures, from the built GDS (KLayout's Python module)
+    make model-test   # the model's own arithmetic (pytest, no simulation; make test runs it first)
+    make logic        # the SAR's self-checking bench and reset test in Icarus (bench logic)
+    make flow         # the SAR through the stock OpenROAD flow on sky130hd (bench flow)
+    make datasheet    # the datasheet's curves, doc/plots/*.png (doc/plots.py; RUN= a signoff run's
+                      # folder for the calibrated spread)
 
-The project needs these tools on the machine: ngspice 45, xschem, Verilator, Magic, the sky130A kit
-under PDK_ROOT, KLayout's Python module (for the pictures only), and `signoff`, the project's sign-off
-command (`signoff help`). signoff's last line is its verdict, and only SIGNOFF PASS is signed off:
+The project needs these tools on the machine: ngspice 45, xschem, Verilator, Icarus Verilog, Magic,
+KLayout (its Python module for the pictures), Yosys and OpenROAD with OpenROAD-flow-scripts under
+FLOW_HOME, the sky130A kit under PDK_ROOT, Python 3.11 with numpy, scipy, pytest and matplotlib (.ci/run
+installs the last four with pip, and Icarus with apt, where they are missing), and `signoff`, the
+project's sign-off command (`signoff help`). signoff's last line is its verdict, and only SIGNOFF PASS is signed off:
 SIGNOFF OPEN means every failure left stands on the pending list, signoff/pending, which `make test`
 prints and which holds every figure not met yet and every part of the specification not built yet.
 `make test` fails on SIGNOFF FAIL or ERROR. .ci/run installs what is missing and calls `make` and
