@@ -44,7 +44,6 @@ number` lines only, and exits non-zero with a message when a simulation fails or
 """
 import math
 import os
-import re
 import subprocess
 import sys
 
@@ -56,6 +55,7 @@ from scipy.interpolate import CubicSpline                   # noqa: E402
 from scipy.optimize import brentq                           # noqa: E402
 
 from model import sievetrimref_model as m                   # noqa: E402
+from bench.trimmed import RunError, calibration_deck, check_log  # noqa: E402
 
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset numdgt=10\n"
 TEMPS = list(range(-40, 86, 5))                             # 26 points, as tempco
@@ -95,7 +95,7 @@ class Env:
 def ngspice(env, name, text, sweep_points=None):
     """Run one deck in the run folder; any error line or a non-zero exit fails the bench. In the whole
     circuit's sweep only, Rf's range error while gmin stepping searches a point is let pass when the
-    sweep then completes (bench/tempco.py says why)."""
+    sweep then completes (bench/trimmed.py says why)."""
     deck = os.path.join(env.run, name + ".sp")
     with open(deck, "w") as f:
         f.write(text)
@@ -106,22 +106,10 @@ def ngspice(env, name, text, sweep_points=None):
         except FileNotFoundError:
             fail("ngspice is not installed (the README lists the tools)")
     text = open(log).read()
-    lines = text.splitlines()
-    errors, overflow = [], False
-    for i, l in enumerate(lines):
-        if re.match(r"^(?:Error|.*fatal)", l, re.I):
-            nxt = lines[i + 1].strip() if i + 1 < len(lines) else ""
-            if (sweep_points and re.match(r"^Error: .* out of range for \S+$", l)
-                    and re.match(r"^in line b\.xdut\.xana\.xflt\.xr\d+\.brbody$", nxt)):
-                overflow = True
-            else:
-                errors.append(l)
-    if rc != 0 or errors:
-        fail(f"ngspice failed on {deck} (exit {rc}{'; ' + errors[0] if errors else ''}); see {log}")
-    if overflow:
-        rows = re.findall(r"No\. of Data Rows : (\d+)", text)
-        if not rows or int(rows[-1]) != sweep_points:
-            fail(f"an overflow in {deck} and the sweep did not complete; see {log}")
+    try:
+        check_log(text, rc, sweep_points)
+    except RunError as e:
+        fail(f"ngspice failed on {deck} ({e}); see {log}")
     return text
 
 
@@ -217,6 +205,12 @@ def read_core(env, temps):
 
 # ---------------------------------------------------------------------------------- mirror deck
 
+def held_currents(fname):
+    """Control lines that write the held nodes' currents (VA, VB, VREF_CORE) against temperature."""
+    return ("let tc = v(tnode)\nlet ia = i(vsa)\nlet ib = i(vsb)\nlet ir = i(vsr)\n"
+            f"wrdata {fname} tc ia ib ir\n")
+
+
 def mirror_deck(env, temps, lv):
     one = len(temps) == 1
     src = (lambda ys: f"{ys[0]:.10g}") if one else (lambda ys: pwl(temps, ys))
@@ -242,19 +236,9 @@ BTEMP tnode 0 V = temper
 set wr_singlescale
 set wr_vecnames
 {sweep}
-let tc = v(tnode)
-let ia = i(vsa)
-let ib = i(vsb)
-let ir = i(vsr)
-wrdata mirror_on.dat tc ia ib ir
-alter epg gain=0
+{held_currents("mirror_on.dat")}alter epg gain=0
 {sweep}
-let tc = v(tnode)
-let ia = i(vsa)
-let ib = i(vsb)
-let ir = i(vsr)
-wrdata mirror_off.dat tc ia ib ir
-* gm/Id of the mirror unit at 27 C: the stand-in's current up 5%
+{held_currents("mirror_off.dat")}* gm/Id of the mirror unit at 27 C: the stand-in's current up 5%
 option temp=27
 op
 set ioff = "$&i(vsa)"
@@ -396,35 +380,8 @@ VCODE ncode 0 DC {code}
 # ---------------------------------------------------------------------------------- whole circuit
 
 def calibrate_deck(env):
-    return f"""sievetrimref model: calibration at 27 C with the SAR in the loop
-{env.header_at(27)}
-.include {env.netlist}
-.include {ROOT}/spice/sievetrimref_analog.spice
-.include {ROOT}/spice/sievetrimref.spice
-.model sar_ctrl_cosim d_cosim simulation="{ROOT}/build/cosim/sar_cosim.so" delay=0.1n
-VDDA vdda 0 PWL(0 0 1u {{vdd}})
-VRST rst_n 0 PWL(0 0 2u 0 2.01u {{vdd}})
-VCLK clk 0 PULSE(0 {{vdd}} 0.5u 2n 2n 498n 1u)
-xdut vdda 0 vref clk rst_n ready t5 t4 t3 t2 t1 t0 sievetrimref
-CLOAD vref 0 2p
-.csparam c_vdd={{vdd}}
-.control
-save v(ready) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0)
-tran 20n 145u 0 50n
-let vh = $&c_vdd/2
-meas tran t_rdy when v(ready)=$&vh rise=1
-let t_end = t_rdy + 5u
-meas tran b5 find v(t5) at=$&t_end
-meas tran b4 find v(t4) at=$&t_end
-meas tran b3 find v(t3) at=$&t_end
-meas tran b2 find v(t2) at=$&t_end
-meas tran b1 find v(t1) at=$&t_end
-meas tran b0 find v(t0) at=$&t_end
-let code = 32*(b5 gt vh) + 16*(b4 gt vh) + 8*(b3 gt vh) + 4*(b2 gt vh) + 2*(b1 gt vh) + (b0 gt vh)
-echo "code = $&code"
-.endc
-.end
-"""
+    return calibration_deck("sievetrimref model: calibration at 27 C with the SAR in the loop",
+                            env.header_at(27), env.netlist, ROOT)
 
 
 def sweep_deck(env, code):
@@ -478,6 +435,22 @@ def noise_run(k, name, out, src, vec="onoise_spectrum"):
             f"wrdata n_{name}.dat sd\n")
 
 
+def noise_head(env, op, what, options, leaves_text):
+    """The noise decks' common start: title, the corner's header at its temperature, the leaves, and
+    the PG stand-in fed I1 with its level through a 1e9 s low-pass at pgf, so that PG is noiseless at
+    1 kHz and above (each deck then drives its PG node from pgf)."""
+    return f"""sievetrimref model: {what.format(t=f"{env.temp:g}")}
+{env.header_at(env.temp)}
+.include {env.netlist}
+.options {options}
+VDDA vdda 0 {{vdd}}
+{leaves_text}
+{STAND_IN}BIS pgs 0 I = {op.i1:.10g}
+RPGF pgs pgf 1e9 noisy=0
+CPGF pgf 0 1
+"""
+
+
 def noise_core_deck(env, op):
     """The core's noise sources and out_filter at the corner's temperature; the OTA and DAC unpowered."""
     runs = [noise_run(1, "q1", "v(va)", "vfin"), noise_run(2, "q2", "v(xcore.e2)", "vfin"),
@@ -488,17 +461,9 @@ def noise_core_deck(env, op):
               "alter epg gain=1\n")
     runs += [mirror, noise_run(6, "m1", "v(va)", "vfin"), noise_run(7, "m2", "v(vb)", "vfin"),
              noise_run(8, "m3", "v(vref_core)", "vfin")]
-    return f"""sievetrimref model: the core's noise densities at {env.temp:g} C, and out_filter's pole
-{env.header_at(env.temp)}
-.include {env.netlist}
-.options sparse
-VDDA vdda 0 {{vdd}}
-{leaves(core="vdda 0 pg va vb vref_core", flt="vdda 0 fin fout 0")}
-{STAND_IN}BIS pgs 0 I = {op.i1:.10g}
-* PG: the stand-in's level through a 1e9 s low-pass, so that PG is noiseless at 1 kHz and above; off
-* (at VDDA) while the PNPs and resistors are read
-RPGF pgs pgf 1e9 noisy=0
-CPGF pgf 0 1
+    head = noise_head(env, op, "the core's noise densities at {t} C, and out_filter's pole", "sparse",
+                      leaves(core="vdda 0 pg va vb vref_core", flt="vdda 0 fin fout 0"))
+    return f"""{head}* PG off (at VDDA) while the PNPs and resistors are read
 EPG pg vdda pgf vdda 0
 * phase 1: the operating point's branch currents from noiseless sources, the drains' shunts open
 IA vdda va DC {op.i1:.10g}
@@ -534,16 +499,10 @@ set wr_vecnames
 
 def noise_ota_deck(env, op, vos, code):
     """The OTA's input-referred noise at the corner's temperature, code held, OUT held at PG."""
-    return f"""sievetrimref model: the OTA's input-referred noise at {env.temp:g} C
-{env.header_at(env.temp)}
-.include {env.netlist}
-.options sparse itl1=300
-VDDA vdda 0 {{vdd}}
-{leaves(ota="vdda 0 pgo inp inn out trimp trimn cmp cmpb eq", dac="vdda 0 pgo d0 d1 d2 d3 d4 d5 trimp trimn")}
-{STAND_IN}BIS pgs 0 I = {op.i1:.10g}
-RPGF pgs pgf 1e9 noisy=0
-CPGF pgf 0 1
-EPGO pgo vdda pgf vdda 1
+    head = noise_head(env, op, "the OTA's input-referred noise at {t} C", "sparse itl1=300",
+                      leaves(ota="vdda 0 pgo inp inn out trimp trimn cmp cmpb eq",
+                             dac="vdda 0 pgo d0 d1 d2 d3 d4 d5 trimp trimn"))
+    return f"""{head}EPGO pgo vdda pgf vdda 1
 * run mode at the code; INP = INN + the offset (AC 1: the noise's input); OUT's current as 1 V/A
 VINN inn 0 DC {op.va:.10g}
 VID inp inn DC {vos:.10g} AC 1

@@ -17,6 +17,8 @@ import re
 import subprocess
 import sys
 
+from trimmed import RunError, calibration_deck, check_log
+
 ROOT = os.getcwd()
 HEADER = os.environ["SIGNOFF_HEADER"]
 NETLIST = os.environ["SIGNOFF_NETLIST"]
@@ -38,29 +40,11 @@ def run(name, text):
     with open(log, "w") as out:
         rc = subprocess.call(["ngspice", "-b", deck], cwd=RUN, stdout=out, stderr=subprocess.STDOUT)
     text = open(log).read()
-    # One error is not a failure: while gmin stepping searches a temperature point, an iterate can
-    # take Rf's body expression out of range (res_xhigh_po in out_filter: "Error: ... out of range
-    # for ^" or "for -", then "in line b.xdut.xana.xflt.xr<n>.brbody"); ngspice then goes on stepping
-    # and converges. Such an error is let pass only in the sweep, only in that expression, and only
-    # when the sweep then completes its 26 points (the figures and the checks below still apply).
-    lines = text.splitlines()
-    errors, overflow = [], False
-    for i, l in enumerate(lines):
-        if re.match(r"^(?:Error|.*fatal)", l, re.I):
-            nxt = lines[i + 1].strip() if i + 1 < len(lines) else ""
-            if (name == "sweep" and re.match(r"^Error: .* out of range for \S+$", l)
-                    and re.match(r"^in line b\.xdut\.xana\.xflt\.xr\d+\.brbody$", nxt)):
-                overflow = True
-            else:
-                errors.append(l)
-    if rc != 0 or errors:
-        sys.stderr.write(f"error: ngspice failed on {deck} (exit {rc}); see {log}\n")
+    try:
+        check_log(text, rc, sweep_points=26 if name == "sweep" else None)
+    except RunError as e:
+        sys.stderr.write(f"error: ngspice failed on {deck} ({e}); see {log}\n")
         sys.exit(1)
-    if overflow:
-        rows = re.findall(r"No\. of Data Rows : (\d+)", text)
-        if not rows or int(rows[-1]) != 26:
-            sys.stderr.write(f"error: an overflow in {deck} and the sweep did not complete; see {log}\n")
-            sys.exit(1)
     return text
 
 
@@ -75,35 +59,8 @@ def figure(log, name):
 def main():
     with open(os.path.join(RUN, ".spiceinit"), "w") as f:
         f.write(SPICEINIT)
-    cal = f"""sievetrimref tempco, step 1: calibration at 27 C
-{header_at('.temp 27')}
-.include {NETLIST}
-.include {ROOT}/spice/sievetrimref_analog.spice
-.include {ROOT}/spice/sievetrimref.spice
-.model sar_ctrl_cosim d_cosim simulation="{ROOT}/build/cosim/sar_cosim.so" delay=0.1n
-VDDA vdda 0 PWL(0 0 1u {{vdd}})
-VRST rst_n 0 PWL(0 0 2u 0 2.01u {{vdd}})
-VCLK clk 0 PULSE(0 {{vdd}} 0.5u 2n 2n 498n 1u)
-xdut vdda 0 vref clk rst_n ready t5 t4 t3 t2 t1 t0 sievetrimref
-CLOAD vref 0 2p
-.csparam c_vdd={{vdd}}
-.control
-save v(ready) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0)
-tran 20n 145u 0 50n
-let vh = $&c_vdd/2
-meas tran t_rdy when v(ready)=$&vh rise=1
-let t_end = t_rdy + 5u
-meas tran b5 find v(t5) at=$&t_end
-meas tran b4 find v(t4) at=$&t_end
-meas tran b3 find v(t3) at=$&t_end
-meas tran b2 find v(t2) at=$&t_end
-meas tran b1 find v(t1) at=$&t_end
-meas tran b0 find v(t0) at=$&t_end
-let code = 32*(b5 gt vh) + 16*(b4 gt vh) + 8*(b3 gt vh) + 4*(b2 gt vh) + 2*(b1 gt vh) + (b0 gt vh)
-echo "code = $&code"
-.endc
-.end
-"""
+    cal = calibration_deck("sievetrimref tempco, step 1: calibration at 27 C", header_at(".temp 27"),
+                           NETLIST, ROOT)
     code = int(round(figure(run("calibrate", cal), "code")))
     sweep = f"""sievetrimref tempco, step 2: code {code} held, -40 to 85 C
 {header_at('.temp 27')}
