@@ -39,7 +39,7 @@ set_load 0.1 [all_outputs]
 # Outputs: the analog side samples no clock, but each step must reach the switches at once, and at
 # the release HOLD, CMP and EQ fall on one edge. Every output must settle within 10 ns (1% of the
 # period) of CLK's edge at the port, clock tree included; 10 ns of skew between them is far below
-# the OTA's time constants (crossover 185 kHz). -min 0: no output may move before the edge.
+# the OTA's time constants (loop crossover 138-214 kHz). -min 0: no output may move before the edge.
 set out_settle 10.0
 set out_max [expr {$clk_period - $out_settle}]
 set_output_delay -clock CLK -max $out_max [all_outputs]

@@ -51,7 +51,8 @@ items, 3 of 3 planted faults caught) and each drawn cell's. Every bench ran on t
 ota and trim_dac; signoff words a row 'on the schematic' while any cell of the run is still schematic
 (startup, cal_switches and out_filter are). doc/datasheet.md gives every row at every corner, the
 design reviews' own rows beside them, and the curves; signoff/pending, which listed only the datasheet
-at that run, is empty now.
+at that run, is empty now. The CI run of 7f435f0 (1168 s, SIGNOFF PASS on every configuration)
+printed the same table.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|

@@ -9,7 +9,9 @@ their own row; the planted layout fault caught by LVS). The curves of section 5 
 doc/plots.py: the simulated ones by `python3 doc/plots.py --only curves` at commit ace2d46, whose
 circuit, benches and RTL are those of 10329db (the two commits between change .ci/run,
 signoff/pending and the pictures only), the spread by `python3 doc/plots.py --only spread` from the
-CI run of 10329db; each picture names its source.
+CI run of 10329db; each picture names its source. The CI run of 7f435f0, the last change of code
+(bench/trimmed.py shared by tempco and model; 1168 s, SIGNOFF PASS on every configuration), printed
+the same tables of section 3 to the last digit.
 
 ## 1. Description
 
