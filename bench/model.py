@@ -268,7 +268,7 @@ def read_mirror(env, temps):
     a = m.Curve("a", tuple(temps), tuple(i2 / i1))
     b = m.Curve("b", tuple(temps), tuple(i3 / i1))
     # the mirror-off currents that the emitter paths draw at the held levels (the chip check)
-    return a, b, {"ia": -off["ia"], "ib": -off["ib"], "ir": -off["ir"]}, i1
+    return a, b, {"ia": -off["ia"], "ib": -off["ib"], "ir": -off["ir"]}
 
 
 def chip_check(q1, q2, q3, r1, r2, temps, lv, off):
@@ -562,8 +562,8 @@ def predict(env):
     one = m.Curve("1", (27.0,), (1.0,))
     zero = m.Curve("0", (27.0,), (0.0,))
     lv = levels(m.CoreParams(q1, q2, q3, r1, r2, one, one, zero), temps)
-    log = ngspice(env, "mirror", mirror_deck(env, temps, lv))
-    a, b, off, _ = read_mirror(env, temps)
+    ngspice(env, "mirror", mirror_deck(env, temps, lv))
+    a, b, off = read_mirror(env, temps)
     chip = chip_check(q1, q2, q3, r1, r2, temps, lv, off)
     if chip > CHIP_TOL:
         raise m.ModelError(f"the mirror deck drew another chip than the core deck ({chip * 1e6:.0f} ppm)")
@@ -606,7 +606,7 @@ def full(env):
         raise m.ModelError(f"the calibration read code {code}")
     # mirror ratios at the levels
     log = ngspice(env, "mirror", mirror_deck(env, TEMPS, lv))
-    a, b, off, _ = read_mirror(env, TEMPS)
+    a, b, off = read_mirror(env, TEMPS)
     gm_id = m.read_figure(log, "gm_id")
     chip = chip_check(q1, q2, q3, r1, r2, TEMPS, lv, off)
     if chip > CHIP_TOL:
@@ -676,7 +676,8 @@ def full(env):
     rs = m.read_figure(log, "rs_xhigh")
     kt = m.rf_temperature_factor(env.temp, rs)
     fp, rf = fp_ng / kt, rf_ng * kt
-    dens = m.vref_noise_density(m.noise_weights(p, env.temp), spectra)
+    w = m.noise_weights(p, env.temp)
+    dens = m.vref_noise_density(w, spectra)
     v_core = m.filtered_rms(freqs, dens, fp)
     v_rf2 = m.rf_thermal_v2(env.temp, rf, fp)
     say("f_pole_hz", fp, ".5g")
@@ -685,7 +686,6 @@ def full(env):
     say("vn_rf_uvrms", math.sqrt(v_rf2) * 1e6, ".4g")
     say("vn_uvrms", math.sqrt(v_core ** 2 + v_rf2) * 1e6, ".4g")
     say("noise_rf_pct", v_rf2 / (v_core ** 2 + v_rf2) * 100, ".3g")
-    w = m.noise_weights(p, env.temp)
     for k in ("q1", "q2", "q3", "r1", "r2", "m1", "m2", "m3", "ota"):
         share = m.filtered_rms(freqs, spectra[k] * w[k] ** 2, fp) ** 2 / (v_core ** 2 + v_rf2)
         say(f"noise_{k}_pct", share * 100, ".3g")

@@ -27,6 +27,9 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "tools"))
+from record_head import head  # noqa: E402
+
 CONFIG = "signoff/sievetrimref.toml"
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 COLOURS = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red"}
@@ -79,12 +82,11 @@ def table(path, ncols):
 
 
 def commit():
-    r = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True)
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
-                           capture_output=True, text=True).stdout.strip()
-    if r.returncode != 0:
+    """The commit the pictures are made at (tools/record_head.py, as the generated records name it)."""
+    c = head()
+    if c.startswith("unknown"):
         die("not in a git work tree")
-    return r.stdout.strip() + (" with local changes" if dirty else "")
+    return c
 
 
 def startup_and_vref(tag):

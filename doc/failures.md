@@ -208,4 +208,23 @@ cross op runs are nutmeg variables (`set x = "$&v"`), six significant digits.
 **The model's filter pole could not see a bypass left on.** Its block run of out_filter swept AC to
 100 kHz only, so a filter whose bypass conducts in run mode (pole near 1 MHz: the planted fault
 tests/faults/filter_bypass_gates_swapped.patch) would have left no -3 dB point, and the bench would
-have stopped instead of printing the moved pole. Fix: the sweep runs to 100 MHz.
+have stopped instead of printing the moved pole. Fix: the sweep runs to 100 MHz; under that patch the
+model now prints 670 kHz at tt against 344 Hz without it (scratch `signoff sim signoff/sievetrimref.toml
+model --corner tt` in a work tree of ace2d46 with the patch applied).
+
+## Logic
+
+**Unknown outputs while RST_N is low from time zero (review R20).** The outputs were gated by the
+synchronised reset rst_int_n alone, which changes only on a falling RST_N or a CLK edge: with RST_N
+low by declaration and CLK and CMP_OUT unknown, Icarus showed all 11 output bits x at 10 ns and
+after (bench/logic/reset_test.sv on the RTL before the fix, the logic helper's scratch run). Fix:
+every output is gated by RST_N's level as well (run_n = RST_N & rst_int_n in rtl/sar_ctrl.sv); 0
+unknown bits (row logic_reset).
+
+**The mid-search reset fell before the search.** bench/rst_mid.sp pulled RST_N low at 66.3 us, set
+for the 50-cycle first settle; with 60 cycles that time lies in COMPARE, with TRIM still at its reset
+value, so the row reset_mid_search_code (TRIM back at 32) was met at tt without any trial code to
+clear (an Icarus model of the deck's CLK and RST_N, the logic helper's scratch run). Fix: RST_N falls
+at 76.8 us, 0.3 us into the third bit's trial, and the run's end follows t_low; the deck's comment
+derives the time from the clock's edges. Met at every corner (CI run of 10329db).
+
