@@ -1,7 +1,8 @@
 # sievetrimref: build and test.
 #   make        netlists of the six leaves, the SAR's cosim library, the drawn cells' GDS, and the
 #               whole circuit at tt
-#   make test   the model's tests (pytest), signoff on every configuration in signoff/, then the pending list
+#   make test   the model's tests (pytest), the drawn cells' antenna check, signoff on every configuration
+#               in signoff/, then the pending list
 SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
@@ -12,7 +13,7 @@ DRAWN := bgr_core ota trim_dac
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlists cosim layouts layout-png tt test model-test logic flow datasheet record-r6 crossings clean
+.PHONY: all netlists cosim layouts layout-png antenna tt test model-test logic flow datasheet record-r6 crossings clean
 all: netlists cosim layouts tt
 
 netlists: $(NETLISTS)
@@ -48,6 +49,11 @@ build/cosim/%.so: bench/cosim/%.v rtl/sar_ctrl.sv
 	cd build/cosim && ngspice vlnggen ../../$< ../../rtl/sar_ctrl.sv > $*.vlnggen.log 2>&1 || { tail -30 $*.vlnggen.log; exit 1; }
 	test -f $@
 
+# The project's antenna check of every drawn cell (review R26; signoff's layout checks leave antennas
+# out): Magic's antennacheck on each built GDS, failing on a violation or a check that cannot run.
+antenna: $(LAYOUTS)
+	python3 tools/antenna.py $(LAYOUTS)
+
 # Pictures of the drawn cells for the datasheet (generated, committed beside layout/png.py).
 layout-png: $(LAYOUTS)
 	for c in $(DRAWN); do python3 layout/png.py build/layout/$$c.gds layout/$$c.png || exit 1; done
@@ -61,7 +67,9 @@ tt: netlists cosim
 # signoff/pending; FAIL or ERROR fails.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 test: netlists cosim layouts model-test
-	@status=0; for cfg in $(CONFIGS); do \
+	@status=0; echo "== antenna check of the drawn cells (tools/antenna.py)"; \
+	python3 tools/antenna.py $(LAYOUTS) || { echo "error: the antenna check failed"; status=1; }; \
+	for cfg in $(CONFIGS); do \
 	  name=$$(basename $$cfg .toml); echo "== signoff run $$cfg"; \
 	  signoff run $$cfg 2>&1 | tee build/signoff-$$name.log; \
 	  last=$$(tail -n 1 build/signoff-$$name.log); \
