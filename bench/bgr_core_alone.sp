@@ -1,7 +1,8 @@
 bgr_core_alone: mirror ratios I2/I1 and I3/I1 of the bandgap core, the block alone
 * bgr_core (cells/bgr_core.sch) with bench sources at its ports only.
-* PG: a diode-connected stand-in of eight W4/L16 pfet_01v8 units (the mirror's own unit) fed 2.5 uA, the
-* core's nominal branch current (eight units of 0.31 uA), so that the corner sets PG as the core's bias does.
+* PG: a diode-connected stand-in of two of the mirror's own strings (two W4/L16 pfet_01v8 units in series)
+* fed 2.5 uA / 8, as a branch of 16 strings carries the core's nominal 2.5 uA, so that the corner sets PG
+* as the core's bias does.
 * Drains: VA and VB held at 0.65 V, VREF_CORE at 1.2 V, so M3's drain sits at VREF_CORE's level and D1, D2
 * (not ports) one replica drop (RS1, RS2: 4 x 50.8 kOhm at 2.5 uA, about 0.5 V) above VA and VB.
 * The emitter paths (Q1 at VA, R1 + Q2 at VB, R2 + Q3 at VREF_CORE) draw current from the same sources, so
@@ -15,17 +16,13 @@ Xdut vdda 0 pg va vb vref_core bgr_core
 VSA va 0 0.65
 VSB vb 0 0.65
 VSR vref_core 0 1.2
-* PG stand-in (eight separate units, as the core's branches are drawn)
-XMB1 pg pg vdda vdda sky130_fd_pr__pfet_01v8 W=4 L=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMB2 pg pg vdda vdda sky130_fd_pr__pfet_01v8 W=4 L=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMB3 pg pg vdda vdda sky130_fd_pr__pfet_01v8 W=4 L=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMB4 pg pg vdda vdda sky130_fd_pr__pfet_01v8 W=4 L=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMB5 pg pg vdda vdda sky130_fd_pr__pfet_01v8 W=4 L=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMB6 pg pg vdda vdda sky130_fd_pr__pfet_01v8 W=4 L=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMB7 pg pg vdda vdda sky130_fd_pr__pfet_01v8 W=4 L=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMB8 pg pg vdda vdda sky130_fd_pr__pfet_01v8 W=4 L=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-IB pg 0 2.5u
-* mirror off: PG to VDDA through ROFF, 1 TOhm while on, 1 Ohm when off (IB then drops 2.5 uV across it)
+* PG stand-in (separate units, as the core's strings are drawn)
+XMB1 sb1 pg vdda vdda sky130_fd_pr__pfet_01v8 W=4 L=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMB2 pg pg sb1 vdda sky130_fd_pr__pfet_01v8 W=4 L=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMB3 sb2 pg vdda vdda sky130_fd_pr__pfet_01v8 W=4 L=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMB4 pg pg sb2 vdda sky130_fd_pr__pfet_01v8 W=4 L=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+IB pg 0 0.3125u
+* mirror off: PG to VDDA through ROFF, 1 TOhm while on, 1 Ohm when off (IB then drops 0.3 uV across it)
 ROFF pg vdda 1e12
 .control
 op

@@ -30,23 +30,31 @@ Xsuf vdda 0 pgf_su startup
 
 .control
 set num_threads=1
-save all @m.xcore.xm1_1.msky130_fd_pr__pfet_01v8[id] @m.xcore.xm1_2.msky130_fd_pr__pfet_01v8[id]
-+ @m.xcore.xm1_3.msky130_fd_pr__pfet_01v8[id] @m.xcore.xm1_4.msky130_fd_pr__pfet_01v8[id]
-+ @m.xcore.xm1_5.msky130_fd_pr__pfet_01v8[id] @m.xcore.xm1_6.msky130_fd_pr__pfet_01v8[id]
-+ @m.xcore.xm1_7.msky130_fd_pr__pfet_01v8[id] @m.xcore.xm1_8.msky130_fd_pr__pfet_01v8[id]
-+ @m.xcore.xm3_1.msky130_fd_pr__pfet_01v8[id] @m.xcore.xm3_2.msky130_fd_pr__pfet_01v8[id]
-+ @m.xcore.xm3_3.msky130_fd_pr__pfet_01v8[id] @m.xcore.xm3_4.msky130_fd_pr__pfet_01v8[id]
-+ @m.xcore.xm3_5.msky130_fd_pr__pfet_01v8[id] @m.xcore.xm3_6.msky130_fd_pr__pfet_01v8[id]
-+ @m.xcore.xm3_7.msky130_fd_pr__pfet_01v8[id] @m.xcore.xm3_8.msky130_fd_pr__pfet_01v8[id]
-+ @m.xcoref.xm1_1.msky130_fd_pr__pfet_01v8[id]
+save all @m.xcoref.xm1_1.msky130_fd_pr__pfet_01v8[id]
+* each branch is 16 strings of two units: odd units from VDDA, even units to the branch's drain
+set odd = ( 1 3 5 7 9 11 13 15 17 19 21 23 25 27 29 31 )
+foreach k $odd
+  save @m.xcore.xm1_{$k}.msky130_fd_pr__pfet_01v8[id] @m.xcore.xm2_{$k}.msky130_fd_pr__pfet_01v8[id]
+  save @m.xcore.xm3_{$k}.msky130_fd_pr__pfet_01v8[id]
+end
+save @m.xcore.xm3_2.msky130_fd_pr__pfet_01v8[vdsat] @m.xcore.xm1_2.msky130_fd_pr__pfet_01v8[vdsat]
 
 * ---------------------------------------------------------------- operating point
 op
 let vddv = v(vdda)
 * branch currents: I1 and I3 from the mirror devices, I2 as the current in R1 and Q2 (VB side)
-let i1 = @m.xcore.xm1_1.msky130_fd_pr__pfet_01v8[id]+@m.xcore.xm1_2.msky130_fd_pr__pfet_01v8[id]+@m.xcore.xm1_3.msky130_fd_pr__pfet_01v8[id]+@m.xcore.xm1_4.msky130_fd_pr__pfet_01v8[id]+@m.xcore.xm1_5.msky130_fd_pr__pfet_01v8[id]+@m.xcore.xm1_6.msky130_fd_pr__pfet_01v8[id]+@m.xcore.xm1_7.msky130_fd_pr__pfet_01v8[id]+@m.xcore.xm1_8.msky130_fd_pr__pfet_01v8[id]
-let i2 = @m.xcore.xm2_1.msky130_fd_pr__pfet_01v8[id]+@m.xcore.xm2_2.msky130_fd_pr__pfet_01v8[id]+@m.xcore.xm2_3.msky130_fd_pr__pfet_01v8[id]+@m.xcore.xm2_4.msky130_fd_pr__pfet_01v8[id]+@m.xcore.xm2_5.msky130_fd_pr__pfet_01v8[id]+@m.xcore.xm2_6.msky130_fd_pr__pfet_01v8[id]+@m.xcore.xm2_7.msky130_fd_pr__pfet_01v8[id]+@m.xcore.xm2_8.msky130_fd_pr__pfet_01v8[id]
-let i3 = @m.xcore.xm3_1.msky130_fd_pr__pfet_01v8[id]+@m.xcore.xm3_2.msky130_fd_pr__pfet_01v8[id]+@m.xcore.xm3_3.msky130_fd_pr__pfet_01v8[id]+@m.xcore.xm3_4.msky130_fd_pr__pfet_01v8[id]+@m.xcore.xm3_5.msky130_fd_pr__pfet_01v8[id]+@m.xcore.xm3_6.msky130_fd_pr__pfet_01v8[id]+@m.xcore.xm3_7.msky130_fd_pr__pfet_01v8[id]+@m.xcore.xm3_8.msky130_fd_pr__pfet_01v8[id]
+let i1 = 0
+foreach k $odd
+  let i1 = i1 + @m.xcore.xm1_{$k}.msky130_fd_pr__pfet_01v8[id]
+end
+let i2 = 0
+foreach k $odd
+  let i2 = i2 + @m.xcore.xm2_{$k}.msky130_fd_pr__pfet_01v8[id]
+end
+let i3 = 0
+foreach k $odd
+  let i3 = i3 + @m.xcore.xm3_{$k}.msky130_fd_pr__pfet_01v8[id]
+end
 let inom = i1
 let vref_core = v(vref_core)
 let va = v(va)
@@ -62,11 +70,13 @@ let inj_op_na = i(Vinj)*1e9
 let vb_minus_va_uv = (v(vb)-v(va))*1e6
 let drain_m1_minus_vref_mv = (v(xcore.d1)-v(vref_core))*1e3
 let m3_vds = vddv - v(vref_core)
-let m3_vdsat = @m.xcore.xm3_1.msky130_fd_pr__pfet_01v8[vdsat]
+* a string's saturation voltage: the drop across its upper unit (triode) plus the lower unit's Vdsat
+let m3_vdsat = vddv - v(xcore.m3_1) + @m.xcore.xm3_2.msky130_fd_pr__pfet_01v8[vdsat]
 let m3_vds_minus_vdsat_mv = (m3_vds - m3_vdsat)*1e3
 let m3_margin_mv = (m3_vds - m3_vdsat - 0.25)*1e3
 let m1_vds = vddv - v(xcore.d1)
-let m1_margin_mv = (m1_vds - @m.xcore.xm1_1.msky130_fd_pr__pfet_01v8[vdsat] - 0.25)*1e3
+let m1_vdsat = vddv - v(xcore.m1_1) + @m.xcore.xm1_2.msky130_fd_pr__pfet_01v8[vdsat]
+let m1_margin_mv = (m1_vds - m1_vdsat - 0.25)*1e3
 echo "vref_core = $&vref_core"
 echo "va = $&va"
 echo "vb = $&vb"
@@ -107,7 +117,7 @@ echo "c_pg_pf = $&c_pg_pf"
 
 * ---------------------------------------------------------------- DC hand-over: PG forced, from VDDA down
 dc Vpgf $vddval 0 -0.002
-let icf = 8*@m.xcoref.xm1_1.msky130_fd_pr__pfet_01v8[id]
+let icf = 16*@m.xcoref.xm1_1.msky130_fd_pr__pfet_01v8[id]
 let injf = i(Vfs)
 let inj_zero_state_ua = injf[0]*1e6
 echo "inj_zero_state_ua = $&inj_zero_state_ua"
@@ -140,8 +150,14 @@ echo "tc_ppm = $&tc_ppm"
 
 * ---------------------------------------------------------------- I3/I1 at 1.62 and 1.98 V
 dc Vdd 1.62 1.98 0.36
-let i1l = @m.xcore.xm1_1.msky130_fd_pr__pfet_01v8[id]+@m.xcore.xm1_2.msky130_fd_pr__pfet_01v8[id]+@m.xcore.xm1_3.msky130_fd_pr__pfet_01v8[id]+@m.xcore.xm1_4.msky130_fd_pr__pfet_01v8[id]+@m.xcore.xm1_5.msky130_fd_pr__pfet_01v8[id]+@m.xcore.xm1_6.msky130_fd_pr__pfet_01v8[id]+@m.xcore.xm1_7.msky130_fd_pr__pfet_01v8[id]+@m.xcore.xm1_8.msky130_fd_pr__pfet_01v8[id]
-let i3l = @m.xcore.xm3_1.msky130_fd_pr__pfet_01v8[id]+@m.xcore.xm3_2.msky130_fd_pr__pfet_01v8[id]+@m.xcore.xm3_3.msky130_fd_pr__pfet_01v8[id]+@m.xcore.xm3_4.msky130_fd_pr__pfet_01v8[id]+@m.xcore.xm3_5.msky130_fd_pr__pfet_01v8[id]+@m.xcore.xm3_6.msky130_fd_pr__pfet_01v8[id]+@m.xcore.xm3_7.msky130_fd_pr__pfet_01v8[id]+@m.xcore.xm3_8.msky130_fd_pr__pfet_01v8[id]
+let i1l = 0
+foreach k $odd
+  let i1l = i1l + @m.xcore.xm1_{$k}.msky130_fd_pr__pfet_01v8[id]
+end
+let i3l = 0
+foreach k $odd
+  let i3l = i3l + @m.xcore.xm3_{$k}.msky130_fd_pr__pfet_01v8[id]
+end
 let r31 = i3l/i1l
 let i31_162 = r31[0]
 let i31_198 = r31[1]
@@ -154,7 +170,10 @@ echo "line_vref_core_mv_per_v = $&line_vref_core_mv_per_v"
 
 * ---------------------------------------------------------------- start-up, supply 0 -> {vdd} in 1 us
 tran 20n 100u
-let i1t = @m.xcore.xm1_1.msky130_fd_pr__pfet_01v8[id]+@m.xcore.xm1_2.msky130_fd_pr__pfet_01v8[id]+@m.xcore.xm1_3.msky130_fd_pr__pfet_01v8[id]+@m.xcore.xm1_4.msky130_fd_pr__pfet_01v8[id]+@m.xcore.xm1_5.msky130_fd_pr__pfet_01v8[id]+@m.xcore.xm1_6.msky130_fd_pr__pfet_01v8[id]+@m.xcore.xm1_7.msky130_fd_pr__pfet_01v8[id]+@m.xcore.xm1_8.msky130_fd_pr__pfet_01v8[id]
+let i1t = 0
+foreach k $odd
+  let i1t = i1t + @m.xcore.xm1_{$k}.msky130_fd_pr__pfet_01v8[id]
+end
 meas tran t_ho_1us when v(xsu.g)=$halfval fall=last
 meas tran i_ho_1us find i1t at=t_ho_1us
 meas tran inj_end_1us avg i(Vinj) from=90u to=100u
@@ -173,7 +192,10 @@ echo "vref_end_1us_err_mv = $&vref_end_1us_err_mv"
 * ---------------------------------------------------------------- start-up, supply 0 -> {vdd} in 200 us
 alter @Vdd[pwl] = [ 0 0 200e-6 $vddval ]
 tran 100n 400u
-let i1t = @m.xcore.xm1_1.msky130_fd_pr__pfet_01v8[id]+@m.xcore.xm1_2.msky130_fd_pr__pfet_01v8[id]+@m.xcore.xm1_3.msky130_fd_pr__pfet_01v8[id]+@m.xcore.xm1_4.msky130_fd_pr__pfet_01v8[id]+@m.xcore.xm1_5.msky130_fd_pr__pfet_01v8[id]+@m.xcore.xm1_6.msky130_fd_pr__pfet_01v8[id]+@m.xcore.xm1_7.msky130_fd_pr__pfet_01v8[id]+@m.xcore.xm1_8.msky130_fd_pr__pfet_01v8[id]
+let i1t = 0
+foreach k $odd
+  let i1t = i1t + @m.xcore.xm1_{$k}.msky130_fd_pr__pfet_01v8[id]
+end
 meas tran t_ho_200us when v(xsu.g)=$halfval fall=last
 meas tran i_ho_200us find i1t at=t_ho_200us
 meas tran inj_end_200us avg i(Vinj) from=380u to=400u
