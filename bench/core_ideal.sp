@@ -14,12 +14,12 @@ Vinj pg pg_su 0
 Xsu vdda_su 0 pg_su startup
 
 * Ideal clamp: output current 4 x (PG-copy current) x tanh((VB - VA)/50 mV) into PG; 100 GOhm leakage to
-* VDDA holds PG up while the copy carries no current; 5 pF from PG to VDDA stands in for Chold.
+* VDDA holds PG up while the copy carries no current; 0.2 pF from PG to VDDA stands in for Chold.
 XMob ob pg vdda vdda sky130_fd_pr__pfet_01v8 W=4 L=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Vob ob 0 0
 Bota pg 0 I = -4*i(Vob)*tanh((v(vb)-v(va))/0.05)
 Rleak pg vdda 100G
-Chold pg vdda 5p
+Chold pg vdda 0.2p
 
 * A copy of the two cells with PG forced, for C_PG (AC current into PG) and the DC hand-over sweep.
 Vpgf pgf 0 DC 0.6 AC 1
