@@ -5,14 +5,18 @@
 # Floorplan (y up):
 #   bottom  R array: one row of 55 res_high_po W2.85 L37 (R2 48 units, R1 5 units, 2 dummies), VSSA tap ring
 #   middle  routing channel (VREF_CORE, VB, E3)
-#   top     mirror (4 columns of 8 pfet W4 L16, one n-well) | PNP array 6 x 5 | RS array (10 W0.69 L109.5)
+#   above   mirror (4 double columns of 14 strings of two pfet W4 L16, one n-well) | PNP array 6 x 5
+#   top     RS array (10 W0.69 L109.5)
 #
 # Matching:
 #   R array  slots s = 0..54; s = 0 and 54 are dummies tied to VSSA; active k = s - 1 = 0..52; R1 at
 #            k = 6 16 26 36 46 (centroid k = 26, the row's centre), R2 at the other 48 (centroid 26 too).
 #   RS array rows j = 0..9 (bottom up): D A B B A A B B A D with A = RS1, B = RS2 (both centroids 4.5).
-#   Mirror   each column, bottom up: dummy M1 M2 M3 M3 M2 M1 dummy; four equal columns, so each branch has
-#            its centroid at the array's centre; dummies have gate, drain and source on VDDA.
+#   Mirror   a string is two units side by side along x: the upper unit (source on VDDA) on the left, the
+#            lower unit (drain on the branch) on the right, an n-tap between them. Each double column,
+#            bottom up: dummy, M1 M2 M3 M3 M2 M1 M1 M2 M3 M3 M2 M1, dummy (strings); four equal columns, so
+#            each branch (16 strings) has its centroid at the array's centre, its upper units on the left
+#            and its lower units on the right alike; dummies have gate, drain and source on VDDA.
 #   PNP      6 x 5 cells at the kit's 6.44 um pitch with shared rings, all in one orientation; inner 4 x 3:
 #              row 3:  Q2 Q2 Q2 D
 #              row 2:  Q2 Q1 Q2 Q3
@@ -162,64 +166,83 @@ foreach side {1 -1} {
 
 # ================================================================ mirror
 # pfet unit (generator): source contact metal1 x cx-8.26..-8.03, drain cx+8.03..8.26, y +-2.0; gate
-# strips metal1 y +-[2.205, 2.435], x +-7.98. Source on the left, drain on the right, for every unit.
-# Pitch 5.6 in a column (0.63 um between the units' gate poly, room for the metal1 gate links); columns
-# 21.5 apart: the VDDA spine (metal2) left of each column, its three drain buses (metal3) right of it.
-set YM 63.0; set PM 5.6
-set mcols {12.0 33.5 55.0 76.5}
-set mpattern {dummy D1 D2 VREF VREF D2 D1 dummy}
+# strips metal1 y +-[2.205, 2.435], x +-7.98; pdiff x +-8.29. Source on the left, drain on the right, for
+# every unit. A string: the upper unit at cx, the lower at cx + DXS, the upper's drain and the lower's
+# source joined by a metal1 strap over an n-tap (local interconnect only) that keeps every pdiff within
+# 15 um of a tap (LU.3). Pitch 5.6 in a column (0.63 um between the units' gate poly, room for the metal1
+# gate links); double columns 39.4 apart: the VDDA spine (metal2) left of the upper units, the three
+# drain buses (metal3) right of the lower units.
+set YM 63.0; set PM 5.6; set DXS 17.9
+set mcols {12.0 51.4 90.8 130.2}
+set mpattern {dummy D1 D2 VREF VREF D2 D1 D1 D2 VREF VREF D2 D1 dummy}
+set NR [llength $mpattern]
 set busdx [dict create D1 9.3 D2 10.3 VREF 11.3]
-set buslev [dict create D1 108.5 D2 109.5 VREF 110.5]
-set YVDD 59.1; set YPG 106.55
 proc ym {r} { return [expr {$::YM + $::PM*$r}] }
+set YVDD 59.1; set YPG [expr {[ym [expr {$NR-1}]]+4.35}]
+set buslev [dict create D1 [expr {$YPG+1.95}] D2 [expr {$YPG+2.95}] VREF [expr {$YPG+3.95}]]
+# an n-tap band with local interconnect only (metal1 straps cross it)
+proc litap {x y0 y1} {
+    R nsubdiff [expr {$x-0.25}] $y0 [expr {$x+0.25}] $y1
+    R locali [expr {$x-0.085}] [expr {$y0+0.08}] [expr {$x+0.085}] [expr {$y1-0.08}]
+    R nsubdiffcont [expr {$x-0.085}] [expr {$y0+0.165}] [expr {$x+0.085}] [expr {$y1-0.165}]
+}
+# a dummy unit at (x, y): gate strip to both contacts
+proc dummyties {x y} {
+    R metal1 [expr {$x-8.26}] [expr {$y+1.8}] [expr {$x-7.7}] [expr {$y+2.435}]
+    R metal1 [expr {$x+7.7}] [expr {$y+1.8}] [expr {$x+8.26}] [expr {$y+2.435}]
+}
 foreach xc $mcols {
-    for {set r 0} {$r < 8} {incr r} {
+    set xl [expr {$xc+$DXS}]
+    for {set r 0} {$r < $NR} {incr r} {
         set yc [ym $r]
         place $PFET $xc $yc
-        # source to the VDDA spine
+        place $PFET $xl $yc
+        # upper unit's source to the VDDA spine; its drain to the lower unit's source
         foreach dy {-1.2 0 1.2} { v1 [expr {$xc-8.145}] [expr {$yc+$dy}] }
+        R metal1 [expr {$xc+8.03}] [expr {$yc-2.0}] [expr {$xl-8.03}] [expr {$yc+2.0}]
         set net [lindex $mpattern $r]
         if {$net eq "dummy"} {
-            # gate, drain and source on VDDA
-            R metal1 [expr {$xc-8.26}] [expr {$yc+1.8}] [expr {$xc-7.7}] [expr {$yc+2.435}]
-            R metal1 [expr {$xc+7.7}] [expr {$yc+1.8}] [expr {$xc+8.26}] [expr {$yc+2.435}]
+            dummyties $xc $yc; dummyties $xl $yc
         } else {
-            set xb [expr {$xc + [dict get $busdx $net]}]
-            foreach dy {-1.2 0 1.2} { v1 [expr {$xc+8.145}] [expr {$yc+$dy}] }
-            R metal2 [expr {$xc+7.945}] [expr {$yc-1.4}] [expr {$xb+0.2}] [expr {$yc+1.4}]
+            set xb [expr {$xl + [dict get $busdx $net]}]
+            foreach dy {-1.2 0 1.2} { v1 [expr {$xl+8.145}] [expr {$yc+$dy}] }
+            R metal2 [expr {$xl+7.945}] [expr {$yc-1.4}] [expr {$xb+0.2}] [expr {$yc+1.4}]
             v2 $xb [expr {$yc-0.6}]; v2 $xb [expr {$yc+0.6}]
         }
     }
     # VDDA spine down to the VDDA bus
-    R metal2 [expr {$xc-8.7}] [expr {$YVDD-0.5}] [expr {$xc-7.8}] [expr {[ym 7]+1.6}]
-    # gates of the six active units joined in metal1, PG up in metal2
-    for {set r 1} {$r < 6} {incr r} {
-        R metal1 [expr {$xc-1.0}] [expr {[ym $r]+2.3}] [expr {$xc+1.0}] [expr {[ym [expr {$r+1}]]-2.3}]
-        v1 $xc [expr {[ym $r]+2.8}]
+    R metal2 [expr {$xc-8.7}] [expr {$YVDD-0.5}] [expr {$xc-7.8}] [expr {[ym [expr {$NR-1}]]+1.6}]
+    # gates of the active units joined in metal1 in each half, PG up in metal2
+    foreach x0 [list $xc $xl] {
+        for {set r 1} {$r < $NR-2} {incr r} {
+            R metal1 [expr {$x0-1.0}] [expr {[ym $r]+2.3}] [expr {$x0+1.0}] [expr {[ym [expr {$r+1}]]-2.3}]
+            v1 $x0 [expr {[ym $r]+2.8}]
+        }
+        wv metal2 $x0 [expr {[ym 1]+2.6}] [expr {$YPG+0.25}] 0.4
     }
-    wv metal2 $xc [expr {[ym 1]+2.6}] [expr {$YPG+0.25}] 0.4
+    # the n-tap between the halves, on the VDDA tap band at the bottom
+    litap [expr {$xc+8.94}] [expr {$YVDD-0.25}] [expr {[ym [expr {$NR-1}]]+2.5}]
     # drain buses in metal3, up to their metal4 rows
     foreach net {D1 D2 VREF} {
-        set xb [expr {$xc + [dict get $busdx $net]}]
+        set xb [expr {$xl + [dict get $busdx $net]}]
         wv metal3 $xb [expr {[ym 1]-1.5}] [expr {[dict get $buslev $net]+0.25}] 0.5
         v3 $xb [dict get $buslev $net]
     }
 }
-# one n-well; its tap (VDDA) under the VDDA bus and up between the columns (every pdiff within 15 um
-# of a tap, LU.3)
-set xm0 [expr {[lindex $mcols 0]-11.5}]; set xm1 [expr {[lindex $mcols 3]+13.0}]
-R nwell $xm0 [expr {$YVDD-1.3}] $xm1 [expr {[ym 7]+3.6}]
+# one n-well; its tap (VDDA) under the VDDA bus and up beside every half column (LU.3)
+set xm0 [expr {[lindex $mcols 0]-11.5}]; set xm1 [expr {[lindex $mcols 3]+$DXS+13.0}]
+R nwell $xm0 [expr {$YVDD-1.3}] $xm1 [expr {[ym [expr {$NR-1}]]+3.6}]
 tapband nsubdiff nsubdiffcont 1 $YVDD [expr {$xm0+1.0}] [expr {$xm1-0.6}]
 set ntapx [list [expr {[lindex $mcols 0]-10.0}]]
-foreach xc $mcols { lappend ntapx [expr {$xc+12.0}] }
-foreach x $ntapx { tapband nsubdiff nsubdiffcont 0 $x [expr {$YVDD-0.25}] [expr {[ym 7]+2.5}] }
+foreach xc $mcols { lappend ntapx [expr {$xc+$DXS+12.0}] }
+foreach x $ntapx { tapband nsubdiff nsubdiffcont 0 $x [expr {$YVDD-0.25}] [expr {[ym [expr {$NR-1}]]+2.5}] }
 wh metal2 $YVDD [expr {$xm0+1.0}] [expr {$xm1-1.0}] 1.0
 for {set x [expr {$xm0+2.0}]} {$x < $xm1-2.0} {set x [expr {$x+2.0}]} { v1 $x $YVDD }
 # PG row
-wh metal2 $YPG [expr {$xm0+1.0}] [lindex $mcols 3] 0.5
+wh metal2 $YPG [expr {$xm0+1.0}] [expr {[lindex $mcols 3]+$DXS}] 0.5
 
 # ================================================================ PNP array
-set XP 100.0; set YP 57.0; set PP 6.44
+set XP 165.0; set YP 57.0; set PP 6.44
 set qmap [dict create 1,1 Q2 2,1 Q2 3,1 Q2 4,1 D  1,2 Q2 2,2 Q1 3,2 Q2 4,2 Q3  1,3 Q2 2,3 Q2 3,3 Q2 4,3 D]
 proc qx {i} { return [expr {$::XP + $::PP*$i}] }
 proc qy {j} { return [expr {$::YP + $::PP*$j}] }
@@ -275,7 +298,7 @@ ev2 [qex 2] [qey 2]; ev2 [qex 4] [qey 2]
 
 # ================================================================ RS array (RS1, RS2), units turned to lie along x
 # Pitch 1.6: 0.91 um between units.
-set XRSC 153.0; set YRS 96.0; set PRS 1.6
+set XRSC 153.0; set YRS 144.0; set PRS 1.6
 set rsw [expr {$XRSC-55.75}]; set rse [expr {$XRSC+55.75}]
 proc yrs {j} { return [expr {$::YRS + $::PRS*$j}] }
 for {set j 0} {$j < 10} {incr j} { place $RSU $XRSC [yrs $j] 1 }
@@ -295,10 +318,10 @@ foreach j {0 9} {
 
 # ================================================================ wiring between the blocks
 set XD1 213.0; set XD2 214.0; set XVB 215.0; set XVA 216.0; set XVREF -2.0
-# D1, D2: metal4 rows from the mirror east, metal3 down, metal2 into the RS pads
+# D1, D2: metal4 rows from the mirror east, metal3 up, metal2 into the RS pads
 foreach {net x j} [list D1 $XD1 1 D2 $XD2 2] {
     set lev [dict get $buslev $net]
-    wh metal4 $lev [expr {[lindex $mcols 0]+[dict get $busdx $net]-0.25}] [expr {$x+0.25}] 0.5
+    wh metal4 $lev [expr {[lindex $mcols 0]+$DXS+[dict get $busdx $net]-0.25}] [expr {$x+0.25}] 0.5
     v3 $x $lev
     wv metal3 $x [yrs $j] $lev 0.5
     v2 $x [yrs $j]; v1 $rse [yrs $j]
@@ -306,7 +329,7 @@ foreach {net x j} [list D1 $XD1 1 D2 $XD2 2] {
 }
 # VREF_CORE: metal4 row west to a metal3 line at the left edge, down to the channel, to R2's first unit
 set lev [dict get $buslev VREF]
-wh metal4 $lev [expr {$XVREF-0.25}] [expr {[lindex $mcols 3]+[dict get $busdx VREF]+0.25}] 0.5
+wh metal4 $lev [expr {$XVREF-0.25}] [expr {[lindex $mcols 3]+$DXS+[dict get $busdx VREF]+0.25}] 0.5
 v3 $XVREF $lev
 wv metal3 $XVREF 52.0 $lev 0.5
 v2 $XVREF 52.0
@@ -322,7 +345,7 @@ v2 [qex 4] 50.0
 wv metal3 [qex 4] 50.0 [qey 2] 0.8
 # E2: R1's last unit along its bottom track east, metal3 up the east side, metal2 into PNP row 1
 set ybot [expr {$YRC-$Y_IN}]
-set XE2 203.0
+set XE2 206.5
 v12 [xs 47] $ybot
 wh metal3 $ybot [xs 47] $XE2 0.5
 wv metal3 $XE2 $ybot [qey 1] 0.5
