@@ -70,7 +70,7 @@ T {MHND: W/L 4/0.15: dummy half of MHN at PG} 40 820 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 360 0 0 0 {name=CH spiceprefix=X model=cap_mim_m3_1 W=10 L=10 MF=1}
 C {devices/lab_pin.sym} 360 -30 0 0 {name=l8_c0 lab=PG}
 C {devices/lab_pin.sym} 360 30 0 0 {name=l8_c1 lab=VDDA}
-T {CH: one 10 x 10 um MIM unit (0.2 pF): the mirror's gates (96 W4/L16 units) now hold PG, C_PG 32-33 pF; at ff_hot, code 63, with the drawn OTA: six 27.3 um units (8.9 pF) kick 2.8 mV and phase margin 33.0 deg, one 3.9 mV and 35.8, this unit 4.2 mV and 36.3 (kick at most 5; settle 0.72 mV at ss_cold with the 1 us ramp, at most 1): kick, startup and loop benches, doc/failures.md; bottom plate on VDDA} 400 -20 0 0 0.2 0.2 {}
+T {CH: one 10 x 10 um MIM unit (0.2 pF): the mirror's gates (96 W4/L16 units) now hold PG, C_PG 32-34 pF; at ff_hot, code 63, drawn OTA, schematic core: six 27.3 um units (8.9 pF) kick 2.8 mV and phase margin 33.0 deg, one 3.9 mV and 35.8, this unit 4.2 mV and 36.3; drawn core 4.0 mV, 35.4 deg (kick at most 5; settle 0.60 mV at ss_cold with the 1 us ramp, at most 1): kick, startup and loop benches, doc/failures.md; bottom plate on VDDA} 400 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 360 120 0 0 {name=MBP spiceprefix=X model=pfet_01v8_lvt W=8 L=0.35}
 C {devices/lab_pin.sym} 380 150 0 0 {name=l9_D lab=INP}
 C {devices/lab_pin.sym} 340 120 0 1 {name=l9_G lab=CMP}

@@ -46,6 +46,21 @@ MA and MB at W2/L0.5.
 **Start-up sense over budget.** 0.509 uA at ff_hot against 0.5 uA. Fix: a narrower PG copy (W1.2/L16)
 and a larger degeneration (2 x 145 kOhm); 0.473 uA.
 
+**Phase margin lost to the larger mirror (review R27).** The mirror went from eight W4/L16 units a
+branch to 16 strings of two (same W/L and PG level, 4x the gate area: I2/I1 and I3/I1 sigma 0.33% to
+0.18%, 40 seeds, `signoff sim signoff/bgr_core.toml mirror --corner tt --samples 40 --schematic`).
+Its gates put 22 pF more on PG: with Chold's six 27.3 um units, C_PG 40.9 / 43.3 / 39.4 pF and phase
+margin 38.5 / 41.3 / 36.1 deg at tt / ss_cold / ff_hot, against 18.9 / 20.4 / 17.7 pF and 58.2 / 60.7 /
+55.4 deg before (limit 45; `signoff sim signoff/sievetrimref.toml loop --corner tt,ss_cold,ff_hot -j 2
+--schematic` at 0fd9089 and e636de3). Cause: C_PG loads the OTA's second stage; the loop's -180 deg
+point fell from 1.6 to 0.8 MHz at tt. Attempt: Chold down to one 10 um MIM unit (0.2 pF), the smallest
+tried that keeps the kick and settle rows: C_PG 32.1 / 33.4 / 31.5 pF, 42.8 / 46.2 / 39.6 deg, still
+short. Chold is a weak lever now: with the drawn OTA at ff_hot, six, three and one 27.3 um units and the
+10 um unit gave 33.0, 34.6, 35.8 and 36.3 deg and a code-63 kick of 2.8, 3.4, 3.9 and 4.2 mV (kick and
+loop benches; a scratch copy of the configuration without bgr_core's layout key, as its layout was not
+redrawn yet). On the redrawn, extracted core: 38.5 / 42.1 / 35.4 deg, C_PG 33.0 / 34.2 / 32.4 pF (same
+loop command without --schematic, d213257). Open: the margin is to be won back in the OTA.
+
 **Kit trap.** pfet_01v8 narrower than 0.55 um at L = 8-20 um stops ngspice with "Fatal: Pclm" at ss,
 -40 C, and no pfet bin is longer than 20.2 um. Fix: wider devices, L at most 16.
 
@@ -145,14 +160,18 @@ bench), so the kick falls as C_PG grows. Chold went from one 38.7 um MIM (3.0 pF
 (8.9 pF; C_PG 12.7 to 18.1 pF at ff_hot): 4.50 mV at ff_hot with code 0 (five units: 5.11), 4.10 mV in the
 startup bench at ff_hot; the cost is phase margin, 57.8 to 51.0 deg at ff_hot and 64.5 to 56.5 at
 ss_cold (loop bench; the row asks 45). All from `signoff sim signoff/sievetrimref.toml kick|loop|startup
---corner ...` in a scratch work tree of bd7a39e with the schematic changed.
+--corner ...` in a scratch work tree of bd7a39e with the schematic changed. Since e2308cd the larger
+mirror's gates hold PG instead (C_PG 32.4 pF at ff_hot with a 0.2 pF Chold): 4.04 mV at ff_hot with code
+63, 3.78 mV in the startup bench (extracted cells at d213257; the phase margin entry under bgr_core and
+startup).
 
 **Drift before the hold at ss_cold with a 1 us ramp.** On the extracted cells the mirror's drive moved
 1.43 mV over the 5 us before HOLD rose (limit 1 mV; 0 mV at tt and ff_hot): the core current rises by
 2.5% between 48 and 63 us while the ramp mirror's node X still creeps (scratch trace of the run's
 netlist). A stronger injector (one W0.42 device of L 8 or 16 um) changed it to 1.13-1.29 mV only.
 Attempt 3 (fix): the larger Chold of the kick's attempt 3 above slows PG's last creep as well: 0.82 mV at
-ss_cold with the 1 us ramp (startup bench in the same scratch work tree).
+ss_cold with the 1 us ramp (startup bench in the same scratch work tree). With the larger mirror and the
+0.2 pF Chold (C_PG 34.2 pF at ss_cold): 0.60 mV (startup bench, extracted cells at d213257).
 
 ## Whole circuit
 
