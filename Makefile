@@ -13,7 +13,7 @@ DRAWN := bgr_core ota trim_dac
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlists cosim layouts layout-png antenna tt test model-test logic flow datasheet record-r6 crossings clean
+.PHONY: all netlists cosim layouts layout-png antenna tt test model-test logic flow datasheet record-r6 record-spread crossings clean
 all: netlists cosim layouts tt
 
 netlists: $(NETLISTS)
@@ -84,6 +84,15 @@ test: netlists cosim layouts model-test
 # at -40, 27 and 85 C.
 record-r6: netlists cosim layouts
 	python3 tools/record_r6.py doc/records/r6_tempco_mismatch.md
+
+# Review R27: calmc's calibrated spread at tt on N samples (seeds 1 to N; sigma/mean, its 95% interval,
+# the codes, the offsets), and the model's per-term sigmas beside the same terms from the samples' block
+# results (model_samples, min(N, 200) samples). DESIGN_OF=COMMIT checks that the circuit is that commit's.
+N ?= 200
+J ?= 3
+OUT ?= doc/records/spread.md
+record-spread: netlists cosim layouts
+	python3 tools/record_spread.py --samples $(N) -j $(J) $(if $(DESIGN_OF),--design-of $(DESIGN_OF)) $(if $(DESIGN_NOTE),--design-note "$(DESIGN_NOTE)") $(OUT)
 
 # The crossings of the operating range that the locked corners leave out, each block's short bench
 # (bench/crossings.toml, not run by CI).

@@ -30,7 +30,9 @@ at 27 C: core (1 to 4 uA), mirror, and the OTA and DAC at the codes the SAR trie
 input, each keeping its bit while the offset at the trial code is positive (OUT's current negative),
 the trials checked against the SAR's rule (model.sar_search); then the offset at mid code (vos_pre),
 at the code found (vos_post) and at the next code (the step). Prints code_pred, vos_pre_mv,
-vos_post_mv and vref_cal, the model's calibrated Vref at 27 C. A sweep of all 64 codes would cost 64
+vos_post_mv and vref_cal, the model's calibrated Vref at 27 C; and, for the spread record's term-by-term
+comparison (tools/record_spread.py), the sample's block results: VEB1..3 at one fixed current (2.5 uA),
+R1, R2, the mirror unit's gm/Id, a27, b27, and the model's weights dVref/dx at its blocks (sens_*). A sweep of all 64 codes would cost 64
 cold op runs of the extracted OTA (about 30 s at tt), against the 30 s this mode aims at.
 
 One chip a run: every deck instantiates the six leaves in spice/sievetrimref_analog.spice's order
@@ -63,6 +65,7 @@ OTA_TEMPS = [-40.0, -4.0, 27.0, 45.0, 65.0, 85.0]           # closer where VOFF 
 LSB_TEMPS = [-40.0, 27.0, 85.0]
 CURRENTS = (1.0e-6, 4.0e-6, 0.75e-6)                        # start, stop, step: 5 levels
 CHIP_TOL = 2e-4
+VEB_FIX = 2.5e-6                                            # the core grid's middle current (--predict)
 
 
 def fail(msg):
@@ -562,7 +565,7 @@ def predict(env):
     one = m.Curve("1", (27.0,), (1.0,))
     zero = m.Curve("0", (27.0,), (0.0,))
     lv = levels(m.CoreParams(q1, q2, q3, r1, r2, one, one, zero), temps)
-    ngspice(env, "mirror", mirror_deck(env, temps, lv))
+    gm_id = m.read_figure(ngspice(env, "mirror", mirror_deck(env, temps, lv)), "gm_id")
     a, b, off = read_mirror(env, temps)
     chip = chip_check(q1, q2, q3, r1, r2, temps, lv, off)
     if chip > CHIP_TOL:
@@ -591,6 +594,18 @@ def predict(env):
     say("b27", b(27.0), ".8g")
     say("k_r2r1", r2(27.0) / r1(27.0), ".8g")
     say("chip_check_ppm", chip * 1e6, ".3g")
+    # this sample's block results term by term, for the spread record (tools/record_spread.py): each
+    # PNP's VEB at one fixed emitter current (the core grid's middle point, where the table's fit misses
+    # by a fraction of a uV), R1 and R2, the mirror unit's gm/Id, and the model's own weights dVref/dx
+    # at this sample's blocks
+    say("veb1_fix_mv", q1(VEB_FIX, 27.0) * 1e3, ".10g")
+    say("veb2_fix_mv", q2(VEB_FIX, 27.0) * 1e3, ".10g")
+    say("veb3_fix_mv", q3(VEB_FIX, 27.0) * 1e3, ".10g")
+    say("r1_ohm", r1(27.0), ".10g")
+    say("r2_ohm", r2(27.0), ".10g")
+    say("gm_id_mirror", gm_id, ".5g")
+    for name, w in m.sensitivities(p, 27.0).items():
+        say(f"sens_{name}", w, ".8g")
 
 
 def full(env):
