@@ -13,6 +13,8 @@ comparator: OTA and trim DAC in CMP mode decided through cal_switches' sense inv
 *                  window; a direction never right reads as the whole window); resolve_us the worse
 *   decided_ok     1 when CMP_OUT is right at the W-th edge in both directions, else 0
 *   lsb_cmp_mv, vos_cmp_mv  the DAC's step and the OTA's systematic offset at the input, in CMP mode
+*   half_cmp_mv, half_cmp_lsb  the trip point's move at code 32 when the DAC's centring unit is on (its
+*                  CMP high, as in the search) against off: the decision's shift, +0.5 LSB wanted
 
 vdda vdda 0 {vdd}
 
@@ -42,7 +44,9 @@ veq eqin 0 dc 0 pwl(0 0 3u 0 3.005u {vdd} 4u {vdd} 4.005u 0 13u 0 13.005u {vdd} 
 vcmp cmp 0 {vdd}
 vcmpb cmpb 0 0
 
-XD vdda 0 pg d0 d1 d2 d3 d4 d5 trimp trimn trim_dac
+* the DAC's own CMP (its centring unit): high as the search drives it, unless a DC step says
+vdcmp dcmp 0 {vdd}
+XD vdda 0 pg d0 d1 d2 d3 d4 d5 trimp trimn dcmp trim_dac
 XO vdda 0 pg inp inn out trimp trimn cmp cmpb eqin ota
 vinn inn va 0
 * INP = VA + vd + servo; the servo (gain -1 on OUT - VDDA/2) is on only for the DC steps
@@ -103,6 +107,14 @@ alter vb1 dc = 0
 alter vb2 dc = 0
 alter vb3 dc = 0
 alter vb4 dc = 0
+* the trip point at code 32 with the centring unit off (its CMP low), then on again
+alter vdcmp dc = 0
+alter vb5 dc = $vddv
+op
+let x = v(inp) - v(inn)
+set vd32off = $&x
+alter vb5 dc = 0
+alter vdcmp dc = $vddv
 alter vfix dc = $vds
 alter eservo gain = 0
 * plate value for the transient start (code 0): TRIMP there plus the run-mode charge
@@ -114,6 +126,8 @@ tran 5n 20u
 let half = $vddv/2
 let lsb_cmp_mv = ($vd31 - $vd32)*1e3
 let vos_cmp_mv = $vds*1e3
+let half_cmp_mv = ($vd32 - $vd32off)*1e3
+let half_cmp_lsb = half_cmp_mv/lsb_cmp_mv
 * upward case: EQ falls at 4.005 us; CMP_OUT must end low; last time it is high in the window
 let wup = (time gt 4.005u) and (time lt 10u) and (v(cmp_out) gt half)
 let tup = vecmax(wup*time) - 4.005u
@@ -142,5 +156,7 @@ echo "resolve_dn_us = $&resolve_dn_us"
 echo "decided_ok = $&decided_ok"
 echo "lsb_cmp_mv = $&lsb_cmp_mv"
 echo "vos_cmp_mv = $&vos_cmp_mv"
+echo "half_cmp_mv = $&half_cmp_mv"
+echo "half_cmp_lsb = $&half_cmp_lsb"
 .endc
 .end

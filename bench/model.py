@@ -8,7 +8,7 @@ Bench "model" (`python3 bench/model.py`, once a corner), in this order:
            a first solve of the model (a = b = 1, VOFF = 0) gives the operating levels the next
            decks hold: I1(T), VA(T), VB(T), Vref(T)
   calibrate  the whole circuit at 27 C with the SAR in the loop, as bench/tempco.py step 1: the code
-  mirror   bgr_core with PG from a stand-in of eight W4/L16 units fed I1(T) and the drains held at VA,
+  mirror   bgr_core with PG from a stand-in of M1 as drawn fed I1(T) and the drains held at VA,
            VB and VREF_CORE's levels: a = I2/I1, b = I3/I1, each branch the held node's current with
            the mirror on less its current with the mirror off (as bench/bgr_core_alone.sp), -40 to
            85 C; the mirror unit's gm/Id at 27 C from a 5% step of the stand-in's current
@@ -27,13 +27,20 @@ block parameter, the model's own figures, the yield and the noise.
 
 `python3 bench/model.py --predict` (bench "model_samples", one mismatch sample a run): block decks only,
 at 27 C: core (1 to 4 uA), mirror, and the OTA and DAC at the codes the SAR tries: six op runs at zero
-input, each keeping its bit while the offset at the trial code is positive (OUT's current negative),
-the trials checked against the SAR's rule (model.sar_search); then the offset at mid code (vos_pre),
-at the code found (vos_post) and at the next code (the step). Prints code_pred, vos_pre_mv,
-vos_post_mv and vref_cal, the model's calibrated Vref at 27 C; and, for the spread record's term-by-term
+input with the DAC's centring unit on (its CMP pins high, as in the search), each keeping its bit while
+the offset at the trial code is positive (OUT's current negative), the trials checked against the SAR's
+rule (model.sar_search); then, the unit off (run mode), the offset at mid code (vos_pre), at the code
+found (vos_post) and at the next code (the step), and at the code found with the unit on (half_mv: the
+shift the unit gives the comparison, half a step). Prints code_pred, vos_pre_mv,
+vos_post_mv, half_mv and vref_cal, the model's calibrated Vref at 27 C; and, for the spread record's term-by-term
 comparison (tools/record_spread.py), the sample's block results: VEB1..3 at one fixed current (2.5 uA),
 R1, R2, the mirror unit's gm/Id, a27, b27, and the model's weights dVref/dx at its blocks (sens_*). A sweep of all 64 codes would cost 64
 cold op runs of the extracted OTA (about 30 s at tt), against the 30 s this mode aims at.
+
+The mirror as drawn (its branches' strings of units: model.mirror_geometry) is read from bgr_core's
+netlist, build/bgr_core.spice (xschem's, which LVS holds the layout to): the yield's mirror terms and
+the PG stand-in (a copy of M1, diode-connected) follow it, and a drain other than D1, D2, VREF_CORE
+fails the run.
 
 One chip a run: every deck instantiates the six leaves in spice/sievetrimref_analog.spice's order
 (xcore, xsu, xota, xdac, xsw, xflt), unused ones with every pin on ground, and puts its own kit devices
@@ -65,6 +72,8 @@ OTA_TEMPS = [-40.0, -4.0, 27.0, 45.0, 65.0, 85.0]           # closer where VOFF 
 LSB_TEMPS = [-40.0, 27.0, 85.0]
 CURRENTS = (1.0e-6, 4.0e-6, 0.75e-6)                        # start, stop, step: 5 levels
 CHIP_TOL = 2e-4
+CORE_NETLIST = os.path.join(ROOT, "build", "bgr_core.spice")
+MIRROR_DRAINS = ("D1", "D2", "VREF_CORE")                   # M1, M2, M3
 VEB_FIX = 2.5e-6                                            # the core grid's middle current (--predict)
 
 
@@ -127,7 +136,7 @@ def pwl(xs, ys):
     return "pwl(temper, " + ", ".join(f"{x:g}, {y:.10g}" for x, y in zip(xs, ys)) + ")"
 
 
-def leaves(core="0 0 0 0 0 0", ota="0 0 0 0 0 0 0 0 0 0 0", dac="0 0 0 0 0 0 0 0 0 0 0",
+def leaves(core="0 0 0 0 0 0", ota="0 0 0 0 0 0 0 0 0 0 0", dac="0 0 0 0 0 0 0 0 0 0 0 0",
            flt="0 0 0 0 0"):
     """The six leaves in sievetrimref_analog's order; start-up and the switches stay unpowered."""
     return (f"xcore {core} bgr_core\n"
@@ -138,10 +147,35 @@ def leaves(core="0 0 0 0 0 0", ota="0 0 0 0 0 0 0 0 0 0 0", dac="0 0 0 0 0 0 0 0
             f"xflt {flt} out_filter\n")
 
 
-# the PG stand-in: eight diode-connected W4/L16 pfet_01v8 units (the mirror's own unit) fed the core's
-# branch current, placed after the leaves so that the leaves' mismatch draws stay those of the chip
-STAND_IN = "".join(f"XPS{k} pgs pgs vdda vdda sky130_fd_pr__pfet_01v8 W=4 L=16 ad=1.16 as=1.16 "
-                   f"pd=8.58 ps=8.58\n" for k in range(1, 9))
+def mirror_branches():
+    """M1, M2, M3 as bgr_core's netlist draws them (model.mirror_geometry)."""
+    if not os.path.isfile(CORE_NETLIST):
+        raise m.ModelError(f"{CORE_NETLIST} is missing (make builds it)")
+    g = m.mirror_geometry(open(CORE_NETLIST).read())
+    if set(g) != set(MIRROR_DRAINS):
+        raise m.ModelError(f"the mirror's branches end on {', '.join(sorted(g))}, not on "
+                           f"{', '.join(MIRROR_DRAINS)} (M1, M2, M3)")
+    return [g[d] for d in MIRROR_DRAINS]
+
+
+def stand_in(br):
+    """The PG stand-in: a copy of M1 as drawn (br), diode-connected on pgs and fed the core's branch
+    current; placed after the leaves so that the leaves' mismatch draws stay those of the chip."""
+    out = []
+    for k in range(1, br.strings + 1):
+        nodes = ["vdda"] + [f"pgs_{k}_{j}" for j in range(1, br.series)] + ["pgs"]
+        for j in range(br.series):
+            out.append(f"XPS{k}_{j + 1} {nodes[j + 1]} pgs {nodes[j]} vdda sky130_fd_pr__pfet_01v8 "
+                       f"W={br.w:g} L={br.l:g} ad={0.29 * br.w:.4g} as={0.29 * br.w:.4g} "
+                       f"pd={2 * (br.w + 0.29):.4g} ps={2 * (br.w + 0.29):.4g}\n")
+    return "".join(out)
+
+
+STAND_IN = None                                             # stand_in(M1), set by main()
+MIRROR = None                                               # mirror_branches(), set by main()
+
+# the DAC's centring unit (trim_dac's CMP): on while v(nsel) = 1 (the search's trials), else off
+CENTRING = "VSEL nsel 0 DC 0\nBDCMP dcmp 0 V = {vdd}*v(nsel)\n"
 
 BITS = "".join(
     f"BD{k} d{k} 0 V = {{vdd}}*(floor(floor(v(ncode)+0.5)/{2 ** k}) - 2*floor(floor(v(ncode)+0.5)/{2 ** (k + 1)}))\n"
@@ -320,12 +354,12 @@ def sar_trials():
     """nutmeg: rtl/sar_ctrl.sv's search on the block, at vid = 0: each trial sets its bit on the code
     kept so far; the OTA's offset still positive (OUT's current negative at zero input, so OUT would
     sit below PG: CMP_OUT = 1) keeps it. Echoes each trial's code and current."""
-    out = ['set code = "0"', "alter vid dc = 0"]
+    out = ['set code = "0"', "alter vid dc = 0", "alter vsel dc = 1"]
     for k in reversed(range(6)):
         out += [f"let tr = ($code) + {1 << k}", 'set trs = "$&tr"', "alter vcode dc = $trs", "op",
                 "let gg = i(vout)", f'echo "trial{k}_code = $trs"', f'echo "trial{k}_g = $&gg"',
                 "if gg lt 0", '  set code = "$trs"', "end"]
-    out += ['echo "code_nutmeg = $code"']
+    out += ['echo "code_nutmeg = $code"', "alter vsel dc = 0"]
     return "\n".join(out) + "\n"
 
 
@@ -339,11 +373,14 @@ def ota_deck(env, temps, lv, code, predict):
         # the found code and its neighbours: the post-trim offset and the step
         # starts one nominal step (0.166 mV, the trim_dac bench's LSB at tt) a code from the last root
         body.append('let vs = ($vroot) - (($code) - 32)*0.166e-3\nalter vcode dc = $code\n'
-                    + secant("vos_post", start="$&vs"))
+                    + secant("vos_post", start="$&vs") + 'set vpost = "$vroot"\n')
         body.append('let cn = ($code) + 1\nif cn gt 63\n  let cn = ($code) - 1\nend\nset cns = "$&cn"\n'
                     'let vs = ($vroot) - (($cns) - ($code))*0.166e-3\n'
                     'alter vcode dc = $cns\necho "code_next = $cns"\n'
                     + secant("vos_next", start="$&vs"))
+        # the found code with the centring unit on: the shift it gives the comparison (half a step)
+        body.append('alter vcode dc = $code\nalter vsel dc = 1\nlet vs = ($vpost) + 0.083e-3\n'
+                    + secant("vos_cmp", start="$&vs", first_step="10e-6") + "alter vsel dc = 0\n")
     else:
         for k, t in enumerate(OTA_TEMPS):
             body.append(f"option temp={t:g}\nalter vcode dc = {code}")
@@ -362,8 +399,9 @@ def ota_deck(env, temps, lv, code, predict):
 * each op starts cold (the DC sweeps of this block gmin-step at every point): Newton gets 300 steps
 .options itl1=300
 VDDA vdda 0 {{vdd}}
-{leaves(ota="vdda 0 pgo inp inn out trimp trimn cmp cmpb eq", dac="vdda 0 pgo d0 d1 d2 d3 d4 d5 trimp trimn")}
-{STAND_IN}BIS pgs 0 I = {src(lv['i1'])}
+{leaves(ota="vdda 0 pgo inp inn out trimp trimn cmp cmpb eq",
+        dac="vdda 0 pgo d0 d1 d2 d3 d4 d5 trimp trimn dcmp")}
+{STAND_IN}{CENTRING}BIS pgs 0 I = {src(lv['i1'])}
 EPGO pgo vdda pgs vdda 1
 * run mode: CMP 0, CMPB at VDDA, EQ 0; INN at VA's level, INP = INN + vid; OUT held at PG
 BINN inn 0 V = {src(lv['va'])}
@@ -504,7 +542,7 @@ def noise_ota_deck(env, op, vos, code):
     """The OTA's input-referred noise at the corner's temperature, code held, OUT held at PG."""
     head = noise_head(env, op, "the OTA's input-referred noise at {t} C", "sparse itl1=300",
                       leaves(ota="vdda 0 pgo inp inn out trimp trimn cmp cmpb eq",
-                             dac="vdda 0 pgo d0 d1 d2 d3 d4 d5 trimp trimn"))
+                             dac="vdda 0 pgo d0 d1 d2 d3 d4 d5 trimp trimn 0"))
     return f"""{head}EPGO pgo vdda pgf vdda 1
 * run mode at the code; INP = INN + the offset (AC 1: the noise's input); OUT's current as 1 V/A
 VINN inn 0 DC {op.va:.10g}
@@ -574,15 +612,17 @@ def predict(env):
     lv = levels(p_lv, temps)
     log = ngspice(env, "ota", ota_deck(env, temps, lv, 32, predict=True))
     # the trials the search made, as the SAR's rule (model.sar_search) must make them again; -g, minus
-    # OUT's current at zero input, has the sign of the offset at the trial code
+    # OUT's current at zero input, has the sign of the offset that the comparison sees at the trial
+    # code: the centring unit was on in the trials, so the rule's shift (LSB/2) is in them already
     trials = {int(m.read_figure(log, f"trial{k}_code")): -m.read_figure(log, f"trial{k}_g")
               for k in range(6)}
-    code = m.sar_search(lambda c: trials[c] if c in trials else math.nan)
+    code = m.sar_search(lambda c: trials[c] if c in trials else math.nan, shift=0.0)
     if code != int(m.read_figure(log, "code_nutmeg")):
         raise m.ModelError("the deck's search and the SAR's rule found different codes")
     vos_pre = m.read_figure(log, "vos_pre")
     vos_post = m.read_figure(log, "vos_post")
     lsb = abs(m.read_figure(log, "vos_next") - vos_post)
+    half = m.read_figure(log, "vos_cmp") - vos_post
     p = m.CoreParams(q1, q2, q3, r1, r2, a, b, m.Curve("VOFF", (27.0,), (vos_post,)))
     op = m.solve(p, 27.0)
     say("vref_cal", op.vref, ".8g")
@@ -590,6 +630,8 @@ def predict(env):
     say("vos_pre_mv", vos_pre * 1e3, ".5g")
     say("vos_post_mv", vos_post * 1e3, ".5g")
     say("lsb_mv", lsb * 1e3, ".5g")
+    say("half_mv", half * 1e3, ".5g")
+    say("half_lsb", half / lsb, ".4g")
     say("a27", a(27.0), ".8g")
     say("b27", b(27.0), ".8g")
     say("k_r2r1", r2(27.0) / r1(27.0), ".8g")
@@ -673,7 +715,11 @@ def full(env):
     say("lsb_m40_pct", lsb[-40.0] / lsb[27.0] * 100, ".4g")
     say("lsb_85_pct", lsb[85.0] / lsb[27.0] * 100, ".4g")
     # yield at 27 C (review R21)
-    terms = m.mismatch_terms(p, 27.0, gm_id, lsb[27.0], r1(27.0), r2(27.0))
+    terms = m.mismatch_terms(p, 27.0, gm_id, lsb[27.0], r1(27.0), r2(27.0), MIRROR)
+    for k, br in enumerate(MIRROR, 1):
+        say(f"mirror_m{k}_units", br.units, "d")
+    say("mirror_series", MIRROR[0].series, "d")
+    say("sigma_vt_branch_mv", MIRROR[0].sigma_vth * 1e3, ".5g")
     sig = m.sigma_total(terms)
     sig_rel = sig / op27.vref
     say("sigma_vref_pct", sig_rel * 100, ".4g")
@@ -713,7 +759,10 @@ def main():
     env = Env()
     with open(os.path.join(env.run, ".spiceinit"), "w") as f:
         f.write(SPICEINIT)
+    global MIRROR, STAND_IN
     try:
+        MIRROR = mirror_branches()
+        STAND_IN = stand_in(MIRROR[0])
         predict(env) if args == ["--predict"] else full(env)
     except m.ModelError as e:
         fail(str(e))

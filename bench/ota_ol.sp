@@ -40,7 +40,7 @@ rfb n1 n2 1e9
 cfb n2 0 1
 
 * trim DAC at mid code 100000
-XD vddd 0 pg 0 0 0 0 0 vddd trimp trimn trim_dac
+XD vddd 0 pg 0 0 0 0 0 vddd trimp trimn 0 trim_dac
 XO vdda 0 pg inp inn out trimp trimn 0 vdda 0 ota
 rh out pgl 5k
 cpg pgl vdds 10p

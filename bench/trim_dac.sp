@@ -5,7 +5,9 @@ trim_dac: step and DNL of the 6-bit trim DAC, and its LSB at the OTA input, ever
 * OTA in run mode whose INN is servoed (ideal, DC) so that OUT = PG: vos(code) = v(INP) - v(INN), and
 * lsb_mv = (vos(0) - vos(63))/63. range_mv = min(vos(0), -vos(63)) is the offset that the trim can
 * cancel either way, the OTA's systematic part included. VA comes from a PNP at 2.5 uA (a stand-in
-* for the core's emitter, about 0.8 V at -40 C and 0.6 V at 85 C).
+* for the core's emitter, about 0.8 V at -40 C and 0.6 V at 85 C). Both DACs in run mode (CMP low);
+* half_mv is the offset's move at code 32 when XDB's CMP is raised (its centring unit into TRIMN, the
+* OTA still in run mode), half_lsb that move in LSB: +0.5 wanted (the search's decision moves to -LSB/2).
 
 vdda vdda 0 {vdd}
 vddd vddd 0 {vdd}
@@ -35,12 +37,13 @@ bb4 d4 0 v = {vdd}*(floor(v(code)/16+0.01) - 2*floor(v(code)/32+0.01))
 bb5 d5 0 v = {vdd}*(floor(v(code)/32+0.01) - 2*floor(v(code)/64+0.01))
 
 * DAC into fixed nodes
-XDA vddd 0 pg d0 d1 d2 d3 d4 d5 np nn trim_dac
+XDA vddd 0 pg d0 d1 d2 d3 d4 d5 np nn 0 trim_dac
 vnp np 0 0.46
 vnn nn 0 0.46
 
 * DAC trimming an OTA in run mode, INN servoed so that OUT = PG
-XDB vdda 0 pg d0 d1 d2 d3 d4 d5 trimp trimn trim_dac
+vdcmp dcmp 0 0
+XDB vdda 0 pg d0 d1 d2 d3 d4 d5 trimp trimn dcmp trim_dac
 XO vdda 0 pg inp inn out trimp trimn cmp cmpb eq ota
 vinp inp va 0
 einn inn 0 vol='v(va) + v(out) - v(pg)'
@@ -77,5 +80,19 @@ echo "vos_code32_mv = $&vos32"
 echo "vos_code63_mv = $&vos63"
 echo "range_mv = $&range_mv"
 echo "idac_ua = $&idac_ua"
+set lsbv = "$&lsb_mv"
+* XDB's centring unit at code 32: the offset with it on less with it off
+alter vcode dc = 32
+op
+let x = v(vdda)
+set vddv = "$&x"
+let vos_off = v(inp) - v(inn)
+set vos_off = "$&vos_off"
+alter vdcmp dc = $vddv
+op
+let half_mv = (v(inp) - v(inn) - ($vos_off))*1e3
+let half_lsb = half_mv/($lsbv)
+echo "half_mv = $&half_mv"
+echo "half_lsb = $&half_lsb"
 .endc
 .end

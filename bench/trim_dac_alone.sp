@@ -8,6 +8,8 @@ trim_dac alone: step and DNL of the 6-bit trim DAC into fixed load voltages, eve
 * one unit out of OUTN and one into OUTP), sign taken so that it is positive.
 * dnl_lsb: largest abs(DNL) over the 63 steps, each step against that mean step.
 * idac_ua: the DAC's supply current (MPG's branch and the inverters), reported.
+* half_step: the centring unit's current into OUTN when CMP is high, at code 32, as a share of
+* the mean step: the search then decides at -half_step LSB of the run-mode balance (0.5 wanted).
 
 vdda vdda 0 {vdd}
 
@@ -32,7 +34,9 @@ bb4 d4 0 v = {vdd}*(floor(v(code)/16+0.01) - 2*floor(v(code)/32+0.01))
 bb5 d5 0 v = {vdd}*(floor(v(code)/32+0.01) - 2*floor(v(code)/64+0.01))
 
 * the DAC into fixed nodes at the OTA's load-node voltage
-XD vdda 0 pg d0 d1 d2 d3 d4 d5 np nn trim_dac
+* run mode (CMP low): the centring unit off
+vcmp cmp 0 0
+XD vdda 0 pg d0 d1 d2 d3 d4 d5 np nn cmp trim_dac
 vnp np 0 0.46
 vnn nn 0 0.46
 
@@ -46,8 +50,22 @@ let dnl = abs(ist/stepm - 1)
 let step_na = abs(stepm)*1e9
 let dnl_lsb = vecmax(dnl)
 let idac_ua = -mean(i(vdda))*1e6 - 2.5
+set stepv = "$&stepm"
 echo "step_na = $&step_na"
 echo "dnl_lsb = $&dnl_lsb"
 echo "idac_ua = $&idac_ua"
+* the centring unit at code 32: OUTN's current with CMP high less with it low
+alter vcode dc = 32
+op
+let x = v(vdda)
+set vddv = "$&x"
+set inn0 = "$&i(vnn)"
+set inp0 = "$&i(vnp)"
+alter vcmp dc = $vddv
+op
+let half_step = abs(i(vnn) - ($inn0))/abs($stepv)
+let half_leak_pct = abs(i(vnp) - ($inp0))/abs($stepv)*100
+echo "half_step = $&half_step"
+echo "half_outp_pct = $&half_leak_pct"
 .endc
 .end

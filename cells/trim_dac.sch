@@ -15,6 +15,7 @@ C {devices/iopin.sym} -200 140 0 0 {name=p7 lab=D4}
 C {devices/iopin.sym} -200 160 0 0 {name=p8 lab=D5}
 C {devices/iopin.sym} -200 180 0 0 {name=p9 lab=OUTP}
 C {devices/iopin.sym} -200 200 0 0 {name=p10 lab=OUTN}
+C {devices/iopin.sym} -200 220 0 0 {name=p11 lab=CMP}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MPG spiceprefix=X model=pfet_01v8 W=4 L=16}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l0_D lab=ND2}
 C {devices/lab_pin.sym} -20 0 0 1 {name=l0_G lab=PG}
@@ -567,9 +568,25 @@ C {devices/lab_pin.sym} 3940 360 0 1 {name=l91_G lab=D5B}
 C {devices/lab_pin.sym} 3980 390 0 0 {name=l91_S lab=U5}
 C {devices/lab_pin.sym} 3980 360 0 0 {name=l91_B lab=VSSA}
 T {MSN5: bit 5 steering switch to OUTN (D5=0)} 4000 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4320 0 0 0 {name=MUH spiceprefix=X model=nfet_01v8 W=2 L=16}
+C {devices/lab_pin.sym} 4340 -30 0 0 {name=l92_D lab=UH}
+C {devices/lab_pin.sym} 4300 0 0 1 {name=l92_G lab=ND2}
+C {devices/lab_pin.sym} 4340 30 0 0 {name=l92_S lab=VSSA}
+C {devices/lab_pin.sym} 4340 0 0 0 {name=l92_B lab=VSSA}
+C {sky130_fd_pr/nfet_01v8.sym} 4320 120 0 0 {name=MSH spiceprefix=X model=nfet_01v8 W=0.42 L=0.15}
+C {devices/lab_pin.sym} 4340 90 0 0 {name=l93_D lab=OUTN}
+C {devices/lab_pin.sym} 4300 120 0 1 {name=l93_G lab=CMP}
+C {devices/lab_pin.sym} 4340 150 0 0 {name=l93_S lab=UH}
+C {devices/lab_pin.sym} 4340 120 0 0 {name=l93_B lab=VSSA}
+C {sky130_fd_pr/diode.sym} 4320 360 0 0 {name=DCMP model=diode_pw2nd_05v5 area=0.2025 perim=1.8 spiceprefix=X}
+C {devices/lab_pin.sym} 4320 330 0 0 {name=l95_C lab=CMP}
+C {devices/lab_pin.sym} 4320 390 0 0 {name=l95_A lab=VSSA}
+T {MUH, MSH, DCMP: the centring unit, the array's 64th place (a unit as the others): in CMP it sinks one unit from OUTN, half a code step, so the search decides at -LSB/2 of the run-mode balance and ends within +-LSB/2; in run mode MSH is open and UH falls to VSSA (MSH's leak then moves the offset by 0.13 uV at ff_hot); DCMP is the kit diode on the gate-only port CMP (antenna rule)} 4360 -20 0 0 0.2 0.2 {}
 T {trim_dac: 6-bit binary current DAC of sievetrimref (first cut).
 63 equal NMOS units (bit k = 2^k units, each a separate device) sink from OUTP when the bit is 1, from OUTN
 when it is 0 (code 32 is 32 units against 31). A higher code sinks more from OUTP: with OUTP on the OTA's TRIMP
 it drives OUT higher. The units mirror ND2, fed by one PG-family unit (0.31 uA): the step tracks the core
 current, so the LSB at the OTA input is PTAT (0.155 mV at -40 C, 0.166 at 27 C, 0.183 at 85 C, tt).
-Supply current 0.31 uA from VDDA; the 63 unit currents (about 0.1 uA) come out of the OTA's load nodes.} -200 -320 0 0 0.3 0.3 {}
+Supply current 0.31 uA from VDDA; the 63 unit currents (about 0.1 uA) come out of the OTA's load nodes.
+In CMP a 64th unit sinks from OUTN as well (half a code step: the search keeps a bit while the offset is above -LSB/2);
+in run mode it is off, so the run-mode code is unchanged.} -200 -320 0 0 0.3 0.3 {}

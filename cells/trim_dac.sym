@@ -7,8 +7,8 @@ template="name=x1"
 V {}
 S {}
 E {}
-P 4 5 -80 -20 80 -20 80 120 -80 120 -80 -20 {}
-T {@symname} -40 125 0 0 0.25 0.25 {}
+P 4 5 -80 -20 80 -20 80 140 -80 140 -80 -20 {}
+T {@symname} -40 145 0 0 0.25 0.25 {}
 T {@name} -40 -40 0 0 0.25 0.25 {}
 B 5 -102.5 -2.5 -97.5 2.5 {name=VDDA dir=inout}
 L 7 -100 0 -80 0 {}
@@ -43,3 +43,6 @@ T {OUTP} 75 54 0 1 0.2 0.2 {}
 B 5 97.5 77.5 102.5 82.5 {name=OUTN dir=inout}
 L 7 80 80 100 80 {}
 T {OUTN} 75 74 0 1 0.2 0.2 {}
+B 5 97.5 97.5 102.5 102.5 {name=CMP dir=inout}
+L 7 80 100 100 100 {}
+T {CMP} 75 94 0 1 0.2 0.2 {}

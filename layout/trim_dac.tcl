@@ -4,19 +4,23 @@
 #
 # Floorplan (x to the right, um):
 #   x 0.5..172.5   the unit array: 10 x 10 places of nfet_01v8 W2/L16 at 17.0 x 4.8 um pitch; the
-#                  inner 8 x 8 holds the 63 units MUk_n and one dummy, the outer ring of 36 places is
-#                  dummies. Every dummy has gate, drain and source at VSSA (LVS drops them as shorted
-#                  dummies). A p-tap ring (VSSA) surrounds the array.
+#                  inner 8 x 8 holds the 63 units MUk_n and the centring unit MUH, the outer ring of 36
+#                  places is dummies. Every dummy has gate, drain and source at VSSA (LVS drops them as
+#                  shorted dummies). A p-tap ring (VSSA) surrounds the array.
 #                  Each bit is placed with four-fold mirror symmetry about the array centre (common
-#                  centroid), bit 1 on the two diagonal places next to the centre; bit 0 and the inner
-#                  dummy share the other diagonal, so bit 0 alone sits half a pitch off centre each way.
+#                  centroid), bit 1 on the two diagonal places next to the centre; bit 0 and MUH share
+#                  the other diagonal, so bit 0 alone sits half a pitch off centre each way.
 #   x 174..180.4   vertical metal-3 trunks: ND2 and U0..U5.
 #   x 182.5..209.5 the bias and switch column: the four diodes MD2_1..4 (bottom), a p-tap VSSA rail,
 #                  the 12 steering switches MSPk/MSNk and the inverters MINk/MIPk (one group a bit),
 #                  the n-tap VDDA rail, and MPG (top) in one n-well with the inverters' PMOS.
+#   x 209.5..216   the centring switch MSH (UH to OUTN, gate CMP), with its antenna diode
+#                  (diode_pw2nd_05v5, kit generator) on the gate port above it.
 # Routing: in the array each unit's source stripe (left) and drain stripe (right) are metal 1;
 # horizontal metal-2 tracks run in each row: U0..U5 under the row, VSSA over its contacts, ND2 over its
 # gate contacts; the drain stripe drops to its bit's track. The tracks of row 7 continue to the switches.
+# MUH's row (5) holds no bit-0 unit, so its track 0 carries UH instead of U0: from MUH's drain past the
+# trunks, then up on metal 2 beside them and along the VSSA rail to MSH.
 
 drc off
 set top trim_dac
@@ -124,14 +128,15 @@ proc bitat {x y} {
     set b [expr {$y >= 4 ? $y-4 : 3-$y}]
     set q [lindex $::Q $b $a]
     if {$q ne "S"} { return $q }
-    # the centre places: bit 1 on one diagonal, bit 0 and the inner dummy on the other
+    # the centre places: bit 1 on one diagonal, bit 0 and the centring unit MUH on the other
     if {($x >= 4) != ($y >= 4)} { return 1 }
     if {$x < 4} { return 0 }
-    return D
+    return H
 }
 set TRX 174.0                     ;# ND2 trunk
 proc trx {k} { return [expr {175.0 + 1.0*$k}] }   ;# U_k trunks
-array set count {0 0 1 0 2 0 3 0 4 0 5 0 D 0}
+array set count {0 0 1 0 2 0 3 0 4 0 5 0 D 0 H 0}
+set RH 5                          ;# MUH's row; its track 0 is UH
 for {set r 0} {$r < 10} {incr r} {
     for {set c 0} {$c < 10} {incr c} {
         set x [ux $c] ; set y [uy $r]
@@ -157,11 +162,16 @@ for {set r 0} {$r < 10} {incr r} {
             v1 [expr {$x+8.145}] [yS $r]
         } else {
             incr count($b)
-            place $d_unit MU${b}_$count($b) $x $y
-            # source (left stripe) to VSSA, gate to ND2, drain (right stripe) down to U_b
+            if {$b eq "H"} {
+                place $d_unit MUH $x $y
+                set yu [yU $r 0]
+            } else {
+                place $d_unit MU${b}_$count($b) $x $y
+                set yu [yU $r $b]
+            }
+            # source (left stripe) to VSSA, gate to ND2, drain (right stripe) down to U_b (UH)
             v1 [expr {$x-8.145}] [yS $r]
             v1 $x [yG $r]
-            set yu [yU $r $b]
             if {$yu - 0.16 < $y - 1.155} {
                 r m1 [expr {$x+8.03}] [expr {$yu-0.16}] [expr {$x+8.26}] [expr {$y-1.155}]
             }
@@ -174,6 +184,7 @@ puts "units placed: [array get count]"
 # metal-2 tracks: VSSA in every row (ring to ring), ND2 and U0..U5 in the active rows to the trunks;
 # row 7's U tracks go on to the switches
 set RSW 7
+set XUH 181.0 ; set YUH 32.92     ;# UH's riser (metal 2) and its run along the VSSA rail
 for {set r 0} {$r < 10} {incr r} {
     r m2 0.5 [expr {[yS $r]-0.16}] 172.5 [expr {[yS $r]+0.16}]
     v1 0.8 [yS $r]
@@ -183,6 +194,11 @@ for {set r 1} {$r < 9} {incr r} {
     r m2 [expr {[ux 1]-0.5}] [expr {[yG $r]-0.16}] [expr {$TRX+0.25}] [expr {[yG $r]+0.16}]
     v2 $TRX [yG $r]
     for {set k 0} {$k < 6} {incr k} {
+        if {$r == $RH && $k == 0} {
+            # UH: from MUH's drain past the trunks (no via to U0's) to the riser at XUH
+            r m2 [expr {[ux 5]+7.9}] [expr {[yU $r 0]-0.16}] [expr {$XUH+0.16}] [expr {[yU $r 0]+0.16}]
+            continue
+        }
         if {$r == $RSW} {
             set xe [expr {185.0 + 4.4*$k + 2.1}]
         } else {
@@ -231,8 +247,8 @@ set YN 38.6 ;# NMOS row origin
 set YP 40.2 ;# inverter PMOS row origin
 set yOUTN [yS $RSW]
 set yOUTP [yG $RSW]
-# VSSA rail for the inverters' NMOS, joined to the ring
-tap psub 172.5 32.67 209.5 33.17
+# VSSA rail for the inverters' NMOS and the centring switch, joined to the ring
+tap psub 172.5 32.67 212.5 33.17
 r m2 182.6 [expr {$yOUTN-0.16}] 209.4 [expr {$yOUTN+0.16}]
 r m2 182.6 [expr {$yOUTP-0.16}] 209.4 [expr {$yOUTP+0.16}]
 for {set k 0} {$k < 6} {incr k} {
@@ -266,6 +282,29 @@ for {set k 0} {$k < 6} {incr k} {
     # MIPk: source up to the VDDA rail
     r m1 [expr {$gx-0.435}] [expr {$YP+0.39}] [expr {$gx-0.205}] 41.3
 }
+# the centring switch MSH (source UH, drain OUTN, gate CMP): UH rises beside the trunks and runs along
+# the VSSA rail (metal 2) to its source; the gate port's antenna diode DCMP sits just above it (the
+# diode's ring is local interconnect, so the metal-1 stub crosses it to the cathode)
+set xsh 210.8
+set yb [expr {$YN-0.365}]
+place $d_sw MSH $xsh $YN
+r m2 [expr {$XUH-0.16}] [expr {[yU $RH 0]-0.16}] [expr {$XUH+0.16}] [expr {$YUH+0.16}]
+r m2 [expr {$XUH-0.16}] [expr {$YUH-0.16}] [expr {$xsh-0.06}] [expr {$YUH+0.16}]
+set yus [yU $RSW 0]
+# source (left stripe) down to a via and metal 2 onto UH's run
+r m1 [expr {$xsh-0.335}] [expr {$yus-0.16}] [expr {$xsh-0.105}] $yb
+v1 [expr {$xsh-0.22}] $yus
+r m2 [expr {$xsh-0.38}] [expr {$YUH-0.16}] [expr {$xsh-0.06}] [expr {$yus+0.16}]
+# drain (right stripe) to OUTN, whose track runs on to it
+r m1 [expr {$xsh+0.105}] [expr {$yOUTN-0.16}] [expr {$xsh+0.335}] $yb
+v1 [expr {$xsh+0.22}] $yOUTN
+r m2 209.0 [expr {$yOUTN-0.16}] [expr {$xsh+0.38}] [expr {$yOUTN+0.16}]
+# antenna diode above the gate, a metal-1 stub from the gate pad to its cathode
+set d_dio [mkdef sky130_fd_pr__diode_pw2nd_05v5 w 0.45 l 0.45]
+set YDI 40.2
+place $d_dio DCMP $xsh $YDI
+r m1 [expr {$xsh-0.145}] [expr {$YN+0.215}] [expr {$xsh+0.145}] [expr {$YDI+0.2}]
+
 # n-well over the inverters' PMOS and MPG, with the VDDA n-tap rail
 r nwell 182.5 39.1 209.5 46.7
 tap nsub 183.0 41.2 209.0 41.7
@@ -299,6 +338,7 @@ for {set k 0} {$k < 6} {incr k} {
 }
 port_label OUTP m2 205.0 [expr {$yOUTP-0.16}] 206.0 [expr {$yOUTP+0.16}]
 port_label OUTN m2 205.0 [expr {$yOUTN-0.16}] 206.0 [expr {$yOUTN+0.16}]
+port_label CMP m1 [expr {$xsh-0.145}] [expr {$YN+0.6}] [expr {$xsh+0.145}] [expr {$YN+0.9}]
 
 select top cell
 drc on

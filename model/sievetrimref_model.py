@@ -1,7 +1,7 @@
 """sievetrimref error-and-noise model: the bandgap core's equations, fed by block simulations.
 
-The core (README's diagram): the mirror M1, M2, M3 (eight W4/L16 pfet_01v8 units a branch, gates on
-PG) drives the branch currents I1 into Q1 (one pnp_05v5_W3p40L3p40 unit, emitter VA), I2 through R1
+The core (README's diagram): the mirror M1, M2, M3 (pfet_01v8 units on PG, each branch parallel strings
+of units in series, as bgr_core's netlist draws them: mirror_geometry) drives the branch currents I1 into Q1 (one pnp_05v5_W3p40L3p40 unit, emitter VA), I2 through R1
 into Q2 (eight units, emitter E2; R1's top is VB) and I3 through R2 into Q3 (one unit, emitter E3;
 R2's top is VREF_CORE). In run mode the OTA's inputs are INP = VB and INN = VA, and it drives PG until
 its output sits at balance, so VB - VA is the OTA's input offset with the code held. With
@@ -262,14 +262,20 @@ def box_tc_ppm(temps, vref, v27):
 
 # ---------------------------------------------------------------------------------- the SAR's rule
 
-def sar_search(vos_of_code, bits=6):
+def sar_search(vos_of_code, bits=6, shift=0.0):
     """The code that rtl/sar_ctrl.sv's search finds, from the OTA's offset against code.
 
     vos_of_code: the 2**bits offsets v(INP) - v(INN) at balance (V), a sequence indexed by code or a
     function of the code. Trial and keep, MSB first: each trial sets the bit under trial on the code
     kept so far; a higher code drives OUT higher in CMP mode, and CMP_OUT = 1 (OUT below the sense
-    threshold: the offset at that code still positive, so OUT at zero input sits below its balance)
-    keeps the bit. Six trials, whatever the offsets at codes never tried."""
+    threshold: the offset the comparison sees at that code still positive, so OUT at zero input sits
+    below its balance) keeps the bit. Six trials, whatever the offsets at codes never tried.
+
+    shift: what the comparison adds to the run-mode offset (V). trim_dac's centring unit sinks one unit
+    from TRIMN in CMP only, raising the offset by half a code step: shift = LSB/2, so the search keeps
+    a bit while the run-mode offset is above -LSB/2 and ends with it in (-LSB/2, +LSB/2]. With
+    shift = 0 (offsets measured with the unit already on, or no unit) the search truncates: the
+    residual lies in (0, +LSB]."""
     if callable(vos_of_code):
         at = vos_of_code
     else:
@@ -282,7 +288,7 @@ def sar_search(vos_of_code, bits=6):
         v = float(at(trial))
         if not math.isfinite(v):
             raise ModelError(f"no finite offset at trial code {trial}")
-        if v > 0:                                   # CMP_OUT = 1: keep
+        if v + shift > 0:                           # CMP_OUT = 1: keep
             code = trial
     return code
 
@@ -303,7 +309,120 @@ PNP_BF = 16.603 * 1.1288            # the card's beta at its tnom (30 C), sw_nw_
 # models_fet.spice, subckt sky130_fd_pr__pfet_01v8: delvto = ... + sw_mm_vth0_sky130_fd_pr__pfet_01v8
 # / sqrt(l * w * mult); models_global.spice: sw_mm_vth0_sky130_fd_pr__pfet_01v8 = 5.856e-03 (V um).
 MM_VTH_PFET = 5.856e-03
-MIRROR_W, MIRROR_L, MIRROR_UNITS = 4.0, 16.0, 8          # cells/bgr_core.sch: eight W4/L16 a branch
+
+
+@dataclass(frozen=True)
+class MirrorBranch:
+    """One branch of the core's PMOS mirror as drawn: `strings` parallel strings of `series` equal
+    pfet_01v8 units (w, l in um) in series, gates on PG, from VDDA to the drain net `drain`."""
+    drain: str
+    strings: int
+    series: int
+    w: float
+    l: float
+
+    @property
+    def units(self):
+        return self.strings * self.series
+
+    @property
+    def sigma_vth(self):
+        """The branch's VT sigma (V) for its current. Each unit draws its own delvto, coefficient over
+        sqrt(w l) (models_fet.spice). A string of S units with one gate is one long channel in S parts:
+        its current follows the mean of its S draws (each part carries the same current and takes 1/S of
+        the string's gate drive in weak and in strong inversion alike), so sigma / sqrt(S); the P strings
+        in parallel share the branch's current equally, so their mean again, sigma / sqrt(P). The
+        branch is then MM_VTH_PFET / sqrt(w l S P): its whole gate area, as Pelgrom has it."""
+        return MM_VTH_PFET / math.sqrt(self.w * self.l * self.units)
+
+
+def _spice_lines(text):
+    """The netlist's lines with '+' continuations joined and comments dropped."""
+    out = []
+    for raw in text.splitlines():
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+") and out:
+            out[-1] += " " + line[1:]
+        else:
+            out.append(line)
+    return out
+
+
+def mirror_geometry(netlist, subckt="bgr_core", gate="PG", supply="VDDA", model="sky130_fd_pr__pfet_01v8"):
+    """The mirror's branches as drawn, read from the subckt's netlist (xschem's, which LVS holds the
+    layout to): every `model` device whose gate is `gate`, chained from `supply` through nodes that
+    join one device's drain to the next one's source only, to the branch's drain. Returns
+    {drain net (upper case): MirrorBranch}. A unit with m or mult other than 1 (one shared draw), units
+    of different sizes, a node with a tap or a fork inside a string, or strings of different lengths in
+    one branch raise."""
+    lines = _spice_lines(netlist)
+    start = [k for k, l in enumerate(lines) if l.lower().startswith(f".subckt {subckt.lower()} ")]
+    if len(start) != 1:
+        raise ModelError(f"{len(start)} '.subckt {subckt}' lines in the netlist, one wanted")
+    body = []
+    for l in lines[start[0] + 1:]:
+        if l.lower().startswith(".ends"):
+            break
+        body.append(l)
+    else:
+        raise ModelError(f"the subckt {subckt} has no .ends")
+    g, sup = gate.upper(), supply.upper()
+    devs = []
+    for l in body:
+        f = l.split()
+        if not f[0].upper().startswith(("X", "M")) or model.lower() not in (x.lower() for x in f):
+            continue
+        names = [x for x in f[1:] if "=" not in x]
+        if len(names) < 5:
+            raise ModelError(f"cannot read the device line '{l[:60]}'")
+        d, gg, s_ = (x.upper() for x in names[:3])
+        if gg != g:
+            continue
+        par = {}
+        for k, v in re.findall(r"(\w+)\s*=\s*('[^']*'|\S+)", " ".join(f[1:])):
+            par[k.lower()] = v
+        try:
+            w, ll = float(par["w"]), float(par["l"])
+            mult = float(par.get("mult", 1)) * float(par.get("m", 1))
+        except (KeyError, ValueError):
+            raise ModelError(f"{f[0]}: no plain W, L (and m, mult) on its line") from None
+        if mult != 1:
+            raise ModelError(f"{f[0]}: m or mult {mult:g} shares one mismatch draw; draw units apart")
+        devs.append((f[0], d, s_, w, ll))
+    if not devs:
+        raise ModelError(f"no {model} with its gate on {gate} in {subckt}")
+    sizes = {(w, ll) for _, _, _, w, ll in devs}
+    if len(sizes) != 1:
+        raise ModelError(f"the mirror's units differ in size: {sorted(sizes)}")
+    w, ll = sizes.pop()
+    by_source = {}
+    drains = {}
+    for name, d, s_, _, _ in devs:
+        by_source.setdefault(s_, []).append((name, d))
+        drains[d] = drains.get(d, 0) + 1
+    strings = {}
+    for name, d in by_source.get(sup, []):
+        n, node = 1, d
+        while node in by_source:
+            nxt = by_source[node]
+            if len(nxt) != 1 or drains.get(node, 0) != 1:
+                raise ModelError(f"node {node} inside a string of the mirror forks or joins")
+            n, node = n + 1, nxt[0][1]
+            if n > len(devs):
+                raise ModelError("the mirror's strings loop")
+        strings.setdefault(node, []).append(n)
+    used = sum(sum(v) for v in strings.values())
+    if used != len(devs):
+        raise ModelError(f"{len(devs) - used} of the mirror's units lie on no string from {supply}")
+    out = {}
+    for drain, lens in strings.items():
+        if len(set(lens)) != 1:
+            raise ModelError(f"the strings into {drain} have different lengths {sorted(lens)}")
+        out[drain] = MirrorBranch(drain, len(lens), lens[0], w, ll)
+    return out
+
 # models_resistors.spice, subckt sky130_fd_pr__res_high_po: rbody_model rsh * (1 +
 # sw_mm_sky130_fd_pr__res_high_po / sqrt(w * l * mult)), sw_mm_... = 2.060e-02 (models_global.spice);
 # rhead_model rsh = rhead_ps (345.8312) * sw_poly_head_res * (1 + sw_mm_sky130_fd_pr__res_generic_po_head
@@ -335,13 +454,16 @@ class Term:
         return abs(self.sigma * self.weight)
 
 
-def mismatch_terms(p, temp_c, gm_over_id, lsb_v, r1_ohm, r2_ohm):
-    """The yield's terms at temp_c. gm_over_id: the mirror unit's gm/Id (1/V, block run); lsb_v: the
-    trim DAC's step at the OTA input (V, block run); r1_ohm, r2_ohm: R1 and R2 (block run)."""
+def mismatch_terms(p, temp_c, gm_over_id, lsb_v, r1_ohm, r2_ohm, mirror):
+    """The yield's terms at temp_c. gm_over_id: the mirror branch's gm/Id (1/V, block run); lsb_v: the
+    trim DAC's step at the OTA input (V, block run); r1_ohm, r2_ohm: R1 and R2 (block run); mirror: the
+    branches M1, M2, M3 as drawn (three MirrorBranch, in that order; mirror_geometry)."""
+    if len(mirror) != 3:
+        raise ModelError(f"{len(mirror)} mirror branches given, three wanted (M1, M2, M3)")
     s = sensitivities(p, temp_c)
     v_t = vt(temp_c)
-    s_vth_branch = MM_VTH_PFET / math.sqrt(MIRROR_W * MIRROR_L) / math.sqrt(MIRROR_UNITS)
-    s_i = gm_over_id * s_vth_branch                     # relative sigma of one branch's current
+    # relative sigma of each branch's current: gm/Id times the branch's VT sigma
+    s_i = [gm_over_id * br.sigma_vth for br in mirror]
     s_bf = v_t * SIGMA_PNP_BF / (PNP_BF + 1)            # VEB at a forced emitter current: VT dln(IC)
     return [
         # IS: VEB = VT ln(I/IS): one unit VT sigma, the eight-unit bank VT sigma / sqrt(8)
@@ -351,9 +473,9 @@ def mismatch_terms(p, temp_c, gm_over_id, lsb_v, r1_ohm, r2_ohm):
         Term("pnp_bf_q1", s_bf, s["dveb1"]),
         Term("pnp_bf_q2", s_bf / math.sqrt(8), s["dveb2"]),
         Term("pnp_bf_q3", s_bf, s["dveb3"]),
-        Term("mirror_m1", s_i, s["di1"]),
-        Term("mirror_m2", s_i, s["di2"]),
-        Term("mirror_m3", s_i, s["di3"]),
+        Term("mirror_m1", s_i[0], s["di1"]),
+        Term("mirror_m2", s_i[1], s["di2"]),
+        Term("mirror_m3", s_i[2], s["di3"]),
         Term("r1", res_unit_sigma(r1_ohm / R1_UNITS) / math.sqrt(R1_UNITS), s["dr1"]),
         Term("r2", res_unit_sigma(r2_ohm / R2_UNITS) / math.sqrt(R2_UNITS), s["dr2"]),
         # the residual trim: a uniform error over +-LSB/2 at the OTA's input

@@ -11,7 +11,7 @@
 xcore  vdda_core VSSA PG VA VB VREF_CORE                  bgr_core
 xsu    vdda_su   VSSA pg_su                               startup
 xota   vdda_ota  VSSA PG INP INN ota_o TRIMP TRIMN CMP CMPB EQ ota
-xdac   vdda_dac  VSSA PG D0 D1 D2 D3 D4 D5 TRIMP TRIMN   trim_dac
+xdac   vdda_dac  VSSA PG D0 D1 D2 D3 D4 D5 TRIMP TRIMN CMP      trim_dac
 xsw    vdda_sw   VSSA VA VB OTA_OUT PG INP INN HOLD CMP CMP_OUT cal_switches
 xflt   VDDA      VSSA VREF_CORE VREF BYP                  out_filter
 

@@ -117,6 +117,19 @@ def test_sar_search_keeps_a_bit_while_the_offset_is_positive():
         m.sar_search(lambda c: math.nan if c == 48 else vos[c])
 
 
+def test_sar_search_with_the_half_lsb_shift_centres_the_residual():
+    """The centring unit adds LSB/2 to what the comparison sees: the search keeps a bit while the
+    run-mode offset is above -LSB/2, so the residual lies in (-LSB/2, +LSB/2], not in (0, +LSB]."""
+    lsb = 0.166e-3
+    for cross in (40.05, 40.3, 40.5, 40.7, 40.95):
+        vos = [(cross - c) * lsb for c in range(64)]
+        plain = m.sar_search(vos)
+        centred = m.sar_search(vos, shift=lsb / 2)
+        assert 0 < vos[plain] <= lsb
+        assert -lsb / 2 < vos[centred] <= lsb / 2
+        assert centred == plain + (1 if cross - plain > 0.5 else 0)
+
+
 def test_yield_is_the_gaussian_share_in_the_window():
     assert m.yield_within(0.01 / 3) == pytest.approx(0.9973002039, rel=1e-9)
     assert m.yield_within(0.01) == pytest.approx(0.6826894921, rel=1e-9)
@@ -129,11 +142,61 @@ def test_mismatch_terms_sum_in_power():
     assert m.sigma_total(terms) == pytest.approx(5e-3, rel=1e-12)
     # a very long unit is all body: the card's coefficient over the root of the area
     assert m.res_unit_sigma(1e12) == pytest.approx(2.06e-2 / math.sqrt(2.85 * 37), rel=1e-6)
-    t = m.mismatch_terms(ideal(), 27.0, 9.0, 0.166e-3, r1_of(27.0), r2_of(27.0))
+    br = m.MirrorBranch("D", 8, 1, 4.0, 16.0)
+    t = m.mismatch_terms(ideal(), 27.0, 9.0, 0.166e-3, r1_of(27.0), r2_of(27.0), [br, br, br])
     names = [x.name for x in t]
     assert len(set(names)) == len(names)
     trim = t[names.index("trim_residual")]
     assert trim.sigma == pytest.approx(0.166e-3 / math.sqrt(12), rel=1e-12)
+    # a branch's current: gm/Id times its VT sigma, the card's coefficient over its whole gate area
+    mir = t[names.index("mirror_m2")]
+    assert mir.sigma == pytest.approx(9.0 * 5.856e-3 / math.sqrt(8 * 4 * 16), rel=1e-12)
+    with pytest.raises(m.ModelError):
+        m.mismatch_terms(ideal(), 27.0, 9.0, 0.166e-3, r1_of(27.0), r2_of(27.0), [br, br])
+
+
+def mirror_netlist(strings, series, extra=""):
+    """bgr_core's mirror as xschem netlists it: `strings` strings of `series` W4/L16 units a branch."""
+    out = [".subckt bgr_core VDDA VSSA PG VA VB VREF_CORE"]
+    for branch, drain in (("1", "D1"), ("2", "D2"), ("3", "VREF_CORE")):
+        for k in range(1, strings + 1):
+            nodes = ["VDDA"] + [f"m{branch}_{k}_{j}" for j in range(1, series)] + [drain]
+            for j in range(series):
+                out.append(f"XM{branch}_{k}_{j} {nodes[j + 1]} PG {nodes[j]} VDDA sky130_fd_pr__pfet_01v8 "
+                           "L=16 W=4 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'")
+                out.append("+ pd='2*int((nf+1)/2) * (W/nf + 0.29)' sa=0 sb=0 sd=0 mult=1 m=1")
+    out += ["XR1_1 r1_1 VB VSSA sky130_fd_pr__res_high_po W=2.85 L=37 mult=1", extra, ".ends"]
+    return "\n".join(out)
+
+
+def test_mirror_geometry_follows_the_drawn_strings():
+    """Eight parallel units a branch (as landed), and sixteen strings of two in series (four times the
+    gate area, the same W/L): the second's VT sigma is half the first's (Pelgrom: the whole area)."""
+    g8 = m.mirror_geometry(mirror_netlist(8, 1))
+    assert set(g8) == {"D1", "D2", "VREF_CORE"}
+    assert (g8["D2"].strings, g8["D2"].series, g8["D2"].units) == (8, 1, 8)
+    assert g8["D2"].sigma_vth == pytest.approx(5.856e-3 / math.sqrt(8 * 64), rel=1e-12)
+    g32 = m.mirror_geometry(mirror_netlist(16, 2))
+    assert (g32["VREF_CORE"].strings, g32["VREF_CORE"].series) == (16, 2)
+    assert g32["D1"].sigma_vth == pytest.approx(g8["D1"].sigma_vth / 2, rel=1e-12)
+
+
+def test_mirror_geometry_refuses_what_it_cannot_model():
+    # a unit with m > 1 shares one draw
+    with pytest.raises(m.ModelError):
+        m.mirror_geometry(mirror_netlist(8, 1).replace("mult=1 m=1", "mult=1 m=2", 1))
+    # a string of another length into one branch
+    with pytest.raises(m.ModelError):
+        m.mirror_geometry(mirror_netlist(8, 1, "XMX1 mx PG VDDA VDDA sky130_fd_pr__pfet_01v8 L=16 W=4\n"
+                                               "XMX2 D1 PG mx VDDA sky130_fd_pr__pfet_01v8 L=16 W=4"))
+    # a node inside a string that forks to two units
+    with pytest.raises(m.ModelError):
+        m.mirror_geometry(mirror_netlist(16, 2, "XMX1 D2 PG m2_1_1 VDDA sky130_fd_pr__pfet_01v8 L=16 W=4"))
+    # a unit of another size
+    with pytest.raises(m.ModelError):
+        m.mirror_geometry(mirror_netlist(8, 1, "XMX1 D2 PG VDDA VDDA sky130_fd_pr__pfet_01v8 L=8 W=4"))
+    with pytest.raises(m.ModelError):
+        m.mirror_geometry(".subckt ota A B\n.ends")
 
 
 def test_noise_integrals():

@@ -84,8 +84,9 @@ def sim(args, folder, log):
     return " ".join(cmd[:-2]), rc, text, time.time() - t0
 
 
-def figures(path, names, what):
-    """The `name = number` lines of a sample's log; a missing or non-finite figure fails."""
+def figures(path, names, what, optional=()):
+    """The `name = number` lines of a sample's log; a missing or non-finite figure fails (an optional
+    one is taken when it is there)."""
     if not os.path.isfile(path):
         fail(f"{what}: {path} is missing")
     found = {}
@@ -99,16 +100,19 @@ def figures(path, names, what):
         if n not in found or not math.isfinite(found[n]):
             fail(f"{what}: no finite '{n} = ' line in {path}")
         out[n] = found[n]
+    for n in optional:
+        if n in found and math.isfinite(found[n]):
+            out[n] = found[n]
     return out
 
 
-def samples(folder, bench, n, log, names):
+def samples(folder, bench, n, log, names, optional=()):
     rows = []
     for k in range(1, n + 1):
         d = os.path.join(folder, "spec", bench, f"tt_sample_{k}")
         if not os.path.isdir(d):
             fail(f"{bench}: sample {k} is missing ({d})")
-        rows.append(figures(os.path.join(d, log), names, f"{bench} sample {k}"))
+        rows.append(figures(os.path.join(d, log), names, f"{bench} sample {k}", optional))
     extra = [e for e in os.listdir(os.path.join(folder, "spec", bench)) if e.startswith("tt_sample_")
              and int(e.rsplit("_", 1)[1]) > n]
     if extra:
@@ -116,12 +120,23 @@ def samples(folder, bench, n, log, names):
     return rows
 
 
+def stretch_rows():
+    """The names of the stretch rows (printed, gating nothing) of the configuration and its limits."""
+    import tomllib
+    names = set()
+    for path in (CFG, LIMITS):
+        with open(path, "rb") as fh:
+            names |= {r["name"] for r in tomllib.load(fh).get("spec", []) if r.get("stretch")}
+    return names
+
+
 def missed_rows(text):
-    """signoff's row lines that are neither met nor merely measured, and not a stretch."""
+    """signoff's row lines that are neither met nor merely measured, stretch rows left out."""
+    stretch = stretch_rows()
     out = []
     for line in text.splitlines():
-        if line.startswith("row ") and not re.match(r"row \S+, (met|measured)", line) \
-                and "(stretch)" not in line:
+        m = re.match(r"row (\S+), (\w+)", line)
+        if m and m.group(2) not in ("met", "measured") and m.group(1) not in stretch:
             out.append(line)
     return out
 
@@ -174,7 +189,8 @@ def model_terms(text):
     """The model bench's kit-coefficient sigma at Vref (V) of each term, from sigma_vref_pct, its
     Vref and the shares."""
     f = {k: float(v) for k, v in re.findall(r"^(\w+) = (\S+)\s*$", text, re.M)}
-    for n in ("sigma_vref_pct", "vref27_model_v", "gm_id_mirror", "lsb27_mv", "sens_voff"):
+    for n in ("sigma_vref_pct", "vref27_model_v", "gm_id_mirror", "lsb27_mv", "sens_voff",
+              "sigma_vt_branch_mv", "mirror_series", "mirror_m1_units"):
         if n not in f:
             fail(f"the model bench printed no {n}")
     total = f["sigma_vref_pct"] / 100 * f["vref27_model_v"]
@@ -225,7 +241,7 @@ def main():
     cal = samples(f_calmc, "calmc", n, "run.log", CALMC)
     cmd2, rc2, log2, t2 = sim(["model_samples", "--corner", "tt", "--samples", str(m_n), "-j",
                                str(args.j)], f_pred, os.path.join(OUT_DIR, "model_samples.log"))
-    pred = samples(f_pred, "model_samples", m_n, "command.log", PREDICT)
+    pred = samples(f_pred, "model_samples", m_n, "command.log", PREDICT, ("half_lsb", "half_mv"))
     cmd3, rc3, log3, t3 = sim(["model", "--corner", "tt"], f_model, os.path.join(OUT_DIR, "model.log"))
     mlog = os.path.join(f_model, "spec", "model", "tt", "command.log")
     if not os.path.isfile(mlog):
@@ -287,7 +303,7 @@ def main():
         "",
     ]
     if missed:
-        lines += ["Rows that signoff reported missed in these runs:", ""] + \
+        lines += ["Binding rows that signoff reported missed in these runs:", ""] + \
                  [f"    {x}" for x in missed] + [""]
     lines += ["### Codes found", "", "| code | samples | |", "|---|---|---|"]
     for c in sorted(set(codes)):
@@ -315,11 +331,14 @@ def main():
             "; not within: " + ", ".join(f"sample {k} ({post[k - 1]:.4f} mV)" for k in out_lsb)
             if out_lsb else "; every sample is within.") ,
         "",
-        f"After trim, {sum(1 for x in post if x < 0)} of {n} samples lie below zero and "
-        f"{sum(1 for x in post if x > lsb / 2)} above half an LSB. A search that keeps a bit while "
-        "the offset at the trial code is positive ends on the last code with a positive offset: "
-        "its residual lies in (0, +1] LSB, mean +0.5 LSB, sigma 0.289 LSB (uniform); a search "
-        "centred on the balance gives (-0.5, +0.5] LSB, mean 0.",
+        f"After trim, {sum(1 for x in post if x < -lsb / 2)} of {n} samples lie below -0.5 LSB, "
+        f"{sum(1 for x in post if -lsb / 2 <= x < 0)} from -0.5 LSB to zero, "
+        f"{sum(1 for x in post if 0 <= x <= lsb / 2)} from zero to +0.5 LSB, "
+        f"{sum(1 for x in post if lsb / 2 < x <= lsb)} from +0.5 to +1 LSB and "
+        f"{sum(1 for x in post if x > lsb)} above +1 LSB. A search that keeps a bit while the offset "
+        "at the trial code is positive ends on the last code with a positive offset: its residual "
+        "lies in (0, +1] LSB, mean +0.5 LSB, sigma 0.289 LSB (uniform); one that keeps a bit while "
+        "the offset is above -0.5 LSB (trim_dac's centring unit in CMP) gives (-0.5, +0.5] LSB, mean 0.",
         "",
         "Residuals after trim, in LSB (calmc, the transistors' search):",
         "",
@@ -372,10 +391,11 @@ def main():
     s_a = statistics.stdev(r["a27"] for r in pred) / a_m
     s_b = statistics.stdev(r["b27"] for r in pred) / b_m
     s_k = statistics.stdev(r["k_r2r1"] for r in pred) / mean("k_r2r1")
-    import model.sievetrimref_model as mm
-    s_vt_branch = mm.mirror_branch_sigma_vth() if hasattr(mm, "mirror_branch_sigma_vth") else \
-        mm.MM_VTH_PFET / math.sqrt(mm.MIRROR_W * mm.MIRROR_L) / math.sqrt(mm.MIRROR_UNITS)
+    s_vt_branch = mfig["sigma_vt_branch_mv"] * 1e-3
     s_i = mfig["gm_id_mirror"] * s_vt_branch
+    agree = [(r, c) for r, c in zip(pred, pc) if int(round(r["code_pred"])) == int(round(c["code"]))]
+    dva = [r["vref_cal"] - c["vref"] for r, c in agree]
+    halves = [r["half_lsb"] for r in pred if "half_lsb" in r]
     ratio = meas_sum / cal_sd_m
     lines += [
         "",
@@ -383,7 +403,9 @@ def main():
         "",
         "Kit: each term's sigma at Vref from the kit's mismatch coefficients and the drawn areas, taken "
         "to Vref by the nominal model's weights (model.mismatch_terms; the model bench at tt: "
-        f"sigma_vref_pct {mfig['sigma_vref_pct']:.4g}, gm/Id {mfig['gm_id_mirror']:.4g} /V, LSB "
+        f"sigma_vref_pct {mfig['sigma_vref_pct']:.4g}, gm/Id {mfig['gm_id_mirror']:.4g} /V, the mirror "
+        f"as drawn {int(mfig['mirror_m1_units'])} units a branch, {int(mfig['mirror_series'])} in series "
+        f"a string, VT sigma {mfig['sigma_vt_branch_mv']:.4g} mV a branch, LSB "
         f"{mfig['lsb27_mv']:.4g} mV, dVref/dVOFF {mfig['sens_voff']:.4g}). Samples: the same term from "
         f"the block results of seeds 1 to {m_n} (bench/model.py --predict: the chips of calmc's seeds), "
         "each sample's deviation from the samples' mean taken to Vref by that sample's own model "
@@ -415,7 +437,11 @@ def main():
         f"of calmc's vref has sigma {resid_sd * 1e3:.4f} mV",
         f"- the model's calibrated Vref (vref_cal: the solved model on the sample's blocks at the rule's "
         f"code) has sigma {vcal_sd * 1e3:.4f} mV; vref_cal - calmc's vref: mean "
-        f"{statistics.mean(dvc) * 1e3:+.4f} mV, sigma {statistics.stdev(dvc) * 1e3:.4f} mV",
+        f"{statistics.mean(dvc) * 1e3:+.4f} mV, sigma {statistics.stdev(dvc) * 1e3:.4f} mV; over the "
+        f"{len(agree)} samples where the rule's code is the transistors', mean "
+        f"{statistics.mean(dva) * 1e3:+.4f} mV, sigma "
+        f"{(statistics.stdev(dva) if len(dva) > 1 else math.nan) * 1e3:.4f} mV (a code apart moves "
+        "Vref by one LSB times dVref/dVOFF)",
         f"- the model rule's code equals the transistors' in {same_code} of {m_n} samples; rule minus "
         "transistors: " + ", ".join(f"{d:+d} in {code_diff.count(d)}" for d in sorted(set(code_diff))),
         f"- mirror ratios: sigma of I2/I1 {100 * s_a:.4f}%, of I3/I1 {100 * s_b:.4f}%, against the "
@@ -428,6 +454,9 @@ def main():
         f"{min(r['vos_post_mv'] for r in pred):.4f}, greatest {max(r['vos_post_mv'] for r in pred):.4f}"
         f"; the loop's (calmc, the same samples): mean {post_cal_m:.4f} mV, sigma "
         f"{statistics.stdev(r['vos_post_mv'] for r in pc):.4f} mV",
+    ] + ([f"- the centring unit's shift of the comparison at the found code (model_samples' half_lsb): "
+          f"mean {statistics.mean(halves):.4f} LSB, least {min(halves):.4f}, greatest {max(halves):.4f}"]
+         if halves else []) + [
         "",
         "Residuals of the model's rule, in LSB (its own step a sample):",
         "",

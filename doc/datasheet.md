@@ -22,8 +22,10 @@ search, clocked at 1 MHz, finds VOFF with the amplifier turned into a comparator
 through a current DAC; then the reference is released through a 0.2-0.5 kHz RC filter and READY rises.
 
 - Supply 1.62 to 1.98 V (one supply, VDDA; the logic runs on it too), -40 to 85 C.
-- VREF about 1.226 V; calibrated mismatch spread 0.50% at 3 sigma (limit 1.0%), tempco at
-  most 23.0 ppm/C (box method, -40 to 85 C, limit 60).
+- VREF about 1.226 V; calibrated mismatch spread 0.61% at 3 sigma on 200 samples at tt (95% interval
+  0.55-0.68%; limit 1.0%, the 0.5% stretch not met: doc/records/spread_landed.md, the landed design of
+  e636de3; the CI row's 30 samples read 0.50%), tempco at most 23.0 ppm/C (box method, -40 to 85 C,
+  limit 60).
 - 15.1 uA from VDDA after calibration (tt, 1.8 V, 27 C).
 - READY within 124.0 us of the supply reaching 1.62 V (limit 150 us).
 - Output for a 2 pF gate load, no DC load.
@@ -221,13 +223,14 @@ startup, cal_switches, out_filter and the top level are not drawn yet. The pictu
 layout/png.py from the built GDS.
 
 The drawn cells' sizes and the wiring capacitance that extraction adds (report.json of each cell's
-configuration in the CI run of 10329db):
+configuration in the CI run of 10329db; trim_dac's since its centring unit from `signoff run
+signoff/trim_dac.toml`, SIGNOFF PASS, 95 devices matched):
 
 | Cell | Area (um^2) | Wiring capacitance (fF) | LVS | What its layout holds for matching |
 |---|---|---|---|---|
 | bgr_core | 23,789 (218.5 x 108.6 um) | 983 | matched | the PNP array with a common centroid (Q1 in the centre of Q2's ring, Q3 beside it, a ring of dummies); R1 and R2 as equal W 2.85 um units, R1's spread through R2's; the three mirror branches interdigitated |
 | ota | 38,460 | 3,893 | matched | the input pair and the NMOS load pair each in a common-centroid cross; Cc and its replica as 27.3 um MIM units away from the pair |
-| trim_dac | 10,138 | 1,482 | matched | the 63 units and one dummy in an 8 x 8 array, each bit symmetric about the centre, a ring of dummies |
+| trim_dac | 10,284 | 1,484 | matched | the 63 units and the centring unit (on in CMP only, half a code step) in an 8 x 8 array, each bit symmetric about the centre, a ring of dummies; a kit antenna diode on CMP |
 
 | bgr_core | ota | trim_dac |
 |---|---|---|

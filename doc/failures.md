@@ -107,6 +107,24 @@ switched out in CMP (MSR, MSC).
 VDDA through Chold). Fix: the kick and the droop are read on the mirror's drive v(VDDA) - v(PG), the
 same as PG's move on a flat supply.
 
+**The search truncated (review R27).** The SAR keeps a trial bit while the offset at the trial code
+is positive, so it ends on the last code with a positive offset: on the landed design the residual
+after trim lay from -0.16 to +1.06 LSB, mean +0.46, and 4 of 200 samples ended just over one LSB
+(`make record-spread N=200`, doc/records/spread_landed.md). Fix: trim_dac's centring unit, the 8 x 8
+array's 64th place, sinks one unit from TRIMN in CMP only (a switch on CMP; in run mode the switch is
+open and the unit off), half a code step, so the comparison keeps a bit while the offset is above
+-LSB/2: its move is
+0.486-0.493 LSB at the three corners (comparator bench, row search_centring), the run-mode code is
+unchanged, and calmc's residuals on seeds 1 to 30 lie from -0.79 to +0.45 LSB, mean -0.10 LSB, all 30
+within one LSB (`signoff sim signoff/sievetrimref.toml calmc --corner tt --samples 30 -j 3`). A first cut dumped the
+unit's current to VDDA in run mode through a second switch on CMPB: the two switches' overlap at the
+release fed TRIMN from VDDA, and the release kick at ff_hot rose from 4.50 to 4.87 mV (code 0) and from
+3.93 to 4.29 mV (code 63) against the 5 mV budget (kick bench). Fix: no dump; the unit's drain falls to
+VSSA in run mode, where the open switch's leak moves the offset by 0.13 uV at ff_hot (scratch op of the
+trim_dac deck): 4.75 mV at code 0, 3.92 at code 63, the other corners as before. What is left: UH's wire
+joins TRIMN in CMP, so the comparator's worst resolve rose from 2.44 to 2.60 us at ff_hot (W = 3 us),
+and the kick at ff_hot, code 0, is 0.25 mV above the landed design's.
+
 ## cal_switches and out_filter
 
 **Leaky HOLD switch.** An lvt PMOS half leaked 1.2 uA into PG at ff_hot when off with OTA_OUT at VDDA
@@ -211,6 +229,12 @@ tests/faults/filter_bypass_gates_swapped.patch) would have left no -3 dB point, 
 have stopped instead of printing the moved pole. Fix: the sweep runs to 100 MHz; under that patch the
 model now prints 670 kHz at tt against 344 Hz without it (scratch `signoff sim signoff/sievetrimref.toml
 model --corner tt` in a work tree of ace2d46 with the patch applied).
+
+**The mirror's term was written down.** mismatch_terms took the mirror as eight W4/L16 units a
+branch from a constant (MIRROR_UNITS), which would have gone stale, without a failing run, when the
+mirror grows. Fix: model.mirror_geometry reads the branches' strings of units from build/bgr_core.spice
+(a string of S units in series averages S draws), the bench prints mirror_m*_units and
+sigma_vt_branch_mv, and an unreadable mirror fails the run (tests/test_model.py).
 
 ## Logic
 

@@ -37,12 +37,12 @@ ppm on one chip, 1423 ppm between the chips of seeds 1 and 2 in a scratch run).
 | Parameter | Block deck (bench/model.py) |
 |---|---|
 | VEB1, VEB2, VEB3 against current and temperature; R1, R2 against temperature | `core`: bgr_core with PG at VDDA (mirror off), one bench current I (1 to 4 uA) into VA, VB and VREF_CORE, -40 to 85 C in 5 C steps; VEB1 = v(VA), VEB2 = v(E2), VEB3 = v(E3), R1 = (v(VB) - v(E2))/I, R2 = (v(VREF_CORE) - v(E3))/I. Each temperature's VEB row is fitted by a cubic in ln I (misfit 0.15 uV at tt), its coefficients splined in temperature |
-| a(T), b(T) with the drains at their levels (the drain replicas RS1, RS2 included) | `mirror`: PG from eight diode-connected W4/L16 units fed I1(T); VA, VB, VREF_CORE held at the levels of a first solve (a = b = 1, VOFF = 0); each branch is its held node's current with the mirror on less with it off |
+| a(T), b(T) with the drains at their levels (the drain replicas RS1, RS2 included) | `mirror`: PG from a diode-connected copy of M1 as drawn (its strings of units, read from build/bgr_core.spice) fed I1(T); VA, VB, VREF_CORE held at the levels of a first solve (a = b = 1, VOFF = 0); each branch is its held node's current with the mirror on less with it off |
 | the mirror unit's gm/Id | the same deck at 27 C, the stand-in's current up 5% |
 | VOFF(T) at the code held | `ota`: the OTA and trim_dac, PG from the same stand-in, INN at VA's level, OUT held at PG by a 0 V source; VOFF is the v(INP) - v(INN) where OUT's current is zero (the balance the loop finds), by secant steps of op runs at six temperatures (-40, -4, 27, 45, 65, 85 C), splined |
 | the DAC's step at the OTA input | the same deck at the next code, at -40, 27 and 85 C (review R6: the model's step(T)) |
 | the code (bench `model`) | the whole circuit's calibration at 27 C with the SAR in the loop, as bench/tempco.py |
-| the code (bench `model_samples`) | rtl/sar_ctrl.sv's search on the `ota` block at 27 C: six trials, each keeping its bit while the OTA's offset at the trial code is positive (`sar_search`) |
+| the code (bench `model_samples`) | rtl/sar_ctrl.sv's search on the `ota` block at 27 C: six trials with trim_dac's centring unit on (its CMP pins high, as in the search), each keeping its bit while the offset at the trial code is positive (`sar_search`); the unit's shift of the comparison at the code found is printed as half_mv, half_lsb |
 
 Why op runs and not DC sweeps for the OTA: every point of a DC sweep of this block (temperature, code
 or input) fell back to gmin stepping, about 1 s a point on the extracted OTA, and a servo closing the
@@ -60,10 +60,24 @@ areas, and is taken to Vref by the model's own weights at 27 C; the terms are su
 |---|---|---|
 | PNP IS (Q1 one unit, Q2 eight, Q3 one) | 0.216% of IS: VT x 0.216% on VEB, over sqrt(8) for Q2 | models_bjt.spice, sky130_fd_pr__pnp_05v5_W3p40L3p40: mm_is = 0.13 x sw_mm_sky130_fd_pr__pnp_05v5_W0p68L0p68_is (models_global.spice, 1.662e-02) |
 | PNP BF | 2.49% of beta: VT x 2.49% / (beta + 1) on VEB at a forced emitter current | the same subckt: mm_bf = 0.45 x sw_mm_..._bf (5.537e-02); beta = 16.603 x dkbfpp5x |
-| Mirror branches M1, M2, M3 | 0.732 mV of VT a W4/L16 unit, 0.259 mV a branch of eight; times gm/Id on the branch current | models_fet.spice, sky130_fd_pr__pfet_01v8: delvto, sw_mm_vth0_sky130_fd_pr__pfet_01v8 / sqrt(l w mult) (5.856e-03) |
+| Mirror branches M1, M2, M3 | 0.732 mV of VT a W4/L16 unit; a branch of P parallel strings of S units in series, as bgr_core's netlist draws it (`mirror_geometry`), 0.732 mV / sqrt(S P): 0.259 mV for the landed eight units in parallel, 0.129 mV for sixteen strings of two; times gm/Id on the branch current | models_fet.spice, sky130_fd_pr__pfet_01v8: delvto, sw_mm_vth0_sky130_fd_pr__pfet_01v8 / sqrt(l w mult) (5.856e-03) |
 | R1 (5 units), R2 (48 units) | body 0.201%, head 3.73% of its 115 Ohm (one head a unit), 0.219% a unit | models_resistors.spice, sky130_fd_pr__res_high_po: sw_mm_sky130_fd_pr__res_high_po / sqrt(w l) (2.060e-02), sw_mm_sky130_fd_pr__res_generic_po_head / sqrt(w) (6.300e-02) |
 | Residual trim | uniform over +-LSB/2 at the OTA input: LSB / sqrt(12) | the `ota` deck's step |
 | Comparator | uniform over +-LSB/2: the comparator bench proves decisions right at half an LSB (rows comparator_decision, comparator_resolve), below that the decision is taken as uncertain | the `ota` deck's step |
+
+The mirror's geometry is read, not written down: bench/model.py parses build/bgr_core.spice (xschem's
+netlist, which LVS holds the drawn cell to) for every pfet_01v8 with its gate on PG, follows each from
+VDDA through nodes that join one unit's drain to the next one's source only, and groups the strings by
+the drain they end on (D1, D2, VREF_CORE: M1, M2, M3; any other drain, a unit with m or mult, units of
+two sizes, a fork inside a string or strings of two lengths in one branch fail the run). A string of S
+units with one gate is one long channel in S parts: each part carries the string's current and takes
+1/S of its gate drive, so the string's current follows the mean of the S independent VT draws (sigma /
+sqrt(S)), in weak and strong inversion alike; P strings in parallel share the branch's current, so
+their mean again (sigma / sqrt(P)). The branch's VT sigma is the coefficient over the root of its whole
+gate area, and gm/Id (measured on the branch, against the stand-in that copies M1) takes it to the
+current. The bench prints mirror_m1_units, mirror_series and sigma_vt_branch_mv;
+tests/test_model.py holds the parser to eight parallel units and to sixteen strings of two (half the
+sigma) and to what it refuses.
 
 The binding row reads "calibrated Vref mismatch spread at most 1.0% at 3 sigma"; the model takes the
 window as +-1.0% of the mean and prints `yield_pct`, the Gaussian share inside it:
@@ -121,30 +135,49 @@ sweep 128 s, the calibration 56 s, the OTA's offsets 24 s, the core's tables 24 
 258 s at ff_hot with the machine partly loaded; with eight OTA temperatures in place of six and ten
 other simulations running, tt and ss_cold had taken 341 and 398 s.
 
-## The predicted calibration against calmc
+## The model's terms against 200 samples (review R27)
 
-`python3 bench/model.py --predict` with signoff's tt header for seeds 1 to 30 (calmc's samples), in
-scratch runs of this bench (about 19 s a sample), against calmc's own logs of the same seeds on the
-same extracted cells (a run of calmc in the work tree earlier on 2026-12-25; its sigma/mean there is
-0.001794, 0.001652 in the CI run of 5883f4b): the model's calibrated Vref has sigma/mean 0.001662.
-Where the predicted code equals calmc's (13 of 30 samples), the model's Vref lies within 0.033 mV of
-calmc's, and its pre-trim offset within 8.4 uV in every sample. In the other 17 the transistors'
-search kept one code more: calmc's post-trim offsets lie between -0.089 and +0.089 mV (mean +0.003 mV),
-the DC rule's between +0.009 and +0.169 mV (mean +0.095 mV). The whole circuit's comparison decides
-about half an LSB below the run-mode balance; the cause is not traced (the EQ release and each
-decision's finite wait are candidates that a DC block run does not hold). The model's mean reads
-0.93 mV high; both residuals are one LSB wide, so the spread agrees. `signoff sim signoff/sievetrimref.toml model_samples --corner tt
---samples 4 -j 1` took 64 s (16 s a sample).
+`make record-spread` (tools/record_spread.py) runs calmc on N seeds at tt, bench/model.py --predict on
+the same seeds (min(N, 200)) and the model bench at tt, and puts each term's kit-coefficient sigma
+beside the same term measured from the samples' own block results, each sample's deviation taken to
+Vref by that sample's model weights. On the landed design (doc/records/spread_landed.md, 200 samples,
+commit c3b495e with e636de3's circuit), in mV at Vref, kit against samples:
 
-Both 30-sample spreads lie below the model's Gaussian sum (0.221%). The block parameters of the same
-samples agree with the kit's sigmas (I2/I1 0.344% against 0.342%, I3/I1 0.433% against 0.342%, R2/R1
-0.096% against 0.103%), so the terms' sizes are not where they part; 30 samples give a sigma to about
-13% (one standard error), and both sides share the same 30 draws.
+| Term | kit | samples | samples / kit |
+|---|---|---|---|
+| mirror ratios (I2/I1, I3/I1) | 2.462 | 2.396 | 0.97 |
+| R1, R2 | 0.564 | 0.529 | 0.94 |
+| PNPs (IS and beta) | 0.696 | 0.774 | 1.11 |
+| residual trim (the rule's residual) | 0.484 | 0.495 | 1.02 |
+| comparator | 0.484 | 0.106 | 0.22 |
+| sum in power | 2.707 | 2.622 | 0.97 |
+
+calmc's own sigma of the same 200 samples is 2.491 mV (sigma/mean 0.002030): the samples' sum is 5.2%
+above it, the kit's 8.7%. The sum of each sample's terms (covariances kept) correlates with calmc's
+vref at 1.0000 and leaves 0.019 mV of it unexplained, so the terms are the whole of the spread; the
+mirror's ratios measure 0.329% and 0.350% against the kit's 0.342%. The one term the kit overstates
+is the comparator: the model takes the decision as uniformly uncertain over +-LSB/2 (0.48 mV at Vref),
+while the loop's residual (calmc's vos_post) has a variance only 0.106 mV above the rule's ideal
+decision at Vref: the transistors' comparison sits within about 0.15 LSB of the run-mode balance. The
+term is kept as an upper bound. The rule's code equals the transistors' in 192 of 200 samples (6 where
+the transistors kept one code more, 2 one less, all at the window's edges); where they agree, the
+model's calibrated Vref lies within 0.02 mV of calmc's; a code apart moves Vref by 1.68 mV.
+
+The rule and the transistors both truncate there: the rule's residuals lie in 0.0 to 1.0 LSB, evenly;
+calmc's from -0.16 to +1.06 LSB, mean +0.46 LSB, 4 of 200 just over one LSB. trim_dac's centring unit
+(one unit into TRIMN in CMP only, half a code step) moves the comparison by half an LSB: `sar_search`'s
+shift = LSB/2 keeps a bit while the run-mode offset is above -LSB/2, and --predict runs the trials with
+the unit on (half_lsb 0.455 to 0.512 in seeds 1 to 16 at tt, `signoff sim signoff/sievetrimref.toml model_samples --corner tt --samples 16 -j 3`, 44 s). The centring moves the mean of the residual,
+and of Vref by about -0.84 mV; the residual's sigma (LSB/sqrt(12)) and so the spread stay.
+
+The record's model_samples run took 6.9 minutes for 200 samples at -j 3 (about 6 s a sample a core
+at that load), calmc 33 minutes.
 
 ## What the model leaves out
 
-- The comparison's own decision point (above): the DC rule keeps a bit at a positive run-mode
-  offset only, where the whole circuit keeps it down to about -0.09 mV.
+- The comparison's own decision scatter (above): the DC rule decides at the run-mode balance (less
+  the centring unit's half step), where the whole circuit's comparison scatters by about 0.15 LSB
+  round it; the yield's comparator term bounds it at +-LSB/2.
 - The OTA's PG in the blocks is a stand-in's (eight units fed I1), not the loop's own node; the
   emitter switches' on-resistance noise in series with the OTA's inputs (a hand estimate with 7 kOhm
   each, the switches bench's largest on-resistance: about 3% of the noise power at tt); the start-up
