@@ -79,6 +79,15 @@ current. The bench prints mirror_m1_units, mirror_series and sigma_vt_branch_mv;
 tests/test_model.py holds the parser to eight parallel units and to sixteen strings of two (half the
 sigma) and to what it refuses.
 
+Checked against the mirror as built by the core's redraw (86a33f4: sixteen strings of two W4/L16 units
+a branch, merged here at 9a5fdc3): the bench reads mirror_m1_units = 32, mirror_series = 2,
+sigma_vt_branch_mv = 0.1294 (0.2588 before), gm/Id 9.07 /V; sigma_vref_pct 0.134% (3 sigma 0.40%),
+the mirror 52.9% of the variance (82.7% before); err_mv 0.037 against the transistors, the PG
+stand-in then two units in series a string as well (`signoff sim signoff/sievetrimref.toml model
+--corner tt`, 9a5fdc3's tree). model_samples on seeds 1 to 30 gives sigma/mean 0.001167 (`signoff sim
+signoff/sievetrimref.toml model_samples --corner tt --samples 30 -j 2`), against calmc's 0.0011955 on
+the same seeds in the core helper's run at d213257.
+
 The binding row reads "calibrated Vref mismatch spread at most 1.0% at 3 sigma"; the model takes the
 window as +-1.0% of the mean and prints `yield_pct`, the Gaussian share inside it:
 erf(0.01 / (sqrt(2) sigma_vref_pct/100)).
@@ -170,7 +179,17 @@ shift = LSB/2 keeps a bit while the run-mode offset is above -LSB/2, and --predi
 the unit on (half_lsb 0.455 to 0.512 in seeds 1 to 16 at tt, `signoff sim signoff/sievetrimref.toml model_samples --corner tt --samples 16 -j 3`, 44 s). The centring moves the mean of the residual,
 and of Vref by about -0.84 mV; the residual's sigma (LSB/sqrt(12)) and so the spread stay.
 
-The record's model_samples run took 6.9 minutes for 200 samples at -j 3 (about 6 s a sample a core
+With the mirror of four times the gate area and the centred search (doc/records/spread_centred.md,
+200 samples at 9a5fdc3: the core's 86a33f4 merged on c2faba1), kit against samples in mV at Vref: the
+mirror 1.195 / 1.268, R1 and R2 0.565 / 0.554, the PNPs 0.696 / 0.736, the residual 0.485 / 0.484, the
+comparator 0.485 / 0.154; the sums 1.643 (kit) and 1.648 (samples) against calmc's 1.585 (sigma/mean
+0.001292, 95% 0.001176-0.001433): +3.7% and +4.0%. The ratios measure 0.174% and 0.188% against the
+kit's 0.166%. calmc's residuals lie from -0.66 to +0.55 LSB, mean -0.03 LSB, 200 of 200 within one
+LSB; the rule's code is the transistors' in 187 samples, one code lower in 12 (the transistors keep a
+bit down to about 0.1 LSB below the rule's point), and there the model's Vref lies within 0.014 mV
+(sigma) of calmc's.
+
+The landed record's model_samples run took 6.9 minutes for 200 samples at -j 3 (about 6 s a sample a core
 at that load), calmc 33 minutes.
 
 ## What the model leaves out
