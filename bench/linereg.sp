@@ -14,11 +14,12 @@ sievetrimref linereg: line regulation over 1.62 to 1.98 V, loop closed, code hel
 VDDA vdda 0 {vdd}
 xdut vdda vref run_mode code={code}
 CLOAD vref 0 2p
-* a first guess for the output branch at its own level (released once the operating point is found):
-* without it, gmin stepping can try iterates that put volts across Rf, whose res_xhigh_po body
-* expression then overflows (an ngspice error, which voids the run: ff_hot at -40 C, doc/failures.md)
+* a first guess for the output branch at its own level, and for PG near its level at the sweep's first
+* point (released once the operating point is found): without them, gmin and source stepping can try
+* iterates that put volts across Rf, whose res_xhigh_po body expression then overflows (an ngspice
+* error, which voids the run: ff_hot at -40 C, codes 32 and then 0, doc/failures.md)
 .nodeset v(xdut.xana.vref_core)=1.225 v(xdut.xana.xflt.r12)=1.225 v(xdut.xana.xflt.r23)=1.225
-+ v(xdut.xana.xflt.r34)=1.225 v(vref)=1.225
++ v(xdut.xana.xflt.r34)=1.225 v(vref)=1.225 v(xdut.xana.pg)=0.7
 .control
 save v(vref) v(xdut.xana.vref_core) i(v.xdut.xana.vprobe_core) v(xdut.xana.va) v(xdut.xana.xcore.d1)
 + v(xdut.xana.xcore.e3)

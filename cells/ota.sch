@@ -194,43 +194,43 @@ C {devices/lab_pin.sym} 1100 630 0 0 {name=l29_D lab=OUT}
 C {devices/lab_pin.sym} 1060 600 0 1 {name=l29_G lab=PB2}
 C {devices/lab_pin.sym} 1100 570 0 0 {name=l29_S lab=VDDA}
 C {devices/lab_pin.sym} 1100 600 0 0 {name=l29_B lab=VDDA}
-T {M6_1: second-stage load unit 1 of 7: 2.1 uA, gm5 45 uS puts the output pole near 0.7 MHz into 10 pF (3.8x the crossover)} 1120 580 0 0 0.2 0.2 {}
+T {M6_1: second-stage load unit 1 of 7: 2.1 uA; gm5 about 45 uS puts the output pole near the crossover into C_PG (32-35 pF), where RZ's zero covers it} 1120 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1080 720 0 0 {name=M6_2 spiceprefix=X model=pfet_01v8 W=16 L=2}
 C {devices/lab_pin.sym} 1100 750 0 0 {name=l30_D lab=OUT}
 C {devices/lab_pin.sym} 1060 720 0 1 {name=l30_G lab=PB2}
 C {devices/lab_pin.sym} 1100 690 0 0 {name=l30_S lab=VDDA}
 C {devices/lab_pin.sym} 1100 720 0 0 {name=l30_B lab=VDDA}
-T {M6_2: second-stage load unit 2 of 7: 2.1 uA, gm5 45 uS puts the output pole near 0.7 MHz into 10 pF (3.8x the crossover)} 1120 700 0 0 0.2 0.2 {}
+T {M6_2: second-stage load unit 2 of 7: 2.1 uA; gm5 about 45 uS puts the output pole near the crossover into C_PG (32-35 pF), where RZ's zero covers it} 1120 700 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1080 840 0 0 {name=M6_3 spiceprefix=X model=pfet_01v8 W=16 L=2}
 C {devices/lab_pin.sym} 1100 870 0 0 {name=l31_D lab=OUT}
 C {devices/lab_pin.sym} 1060 840 0 1 {name=l31_G lab=PB2}
 C {devices/lab_pin.sym} 1100 810 0 0 {name=l31_S lab=VDDA}
 C {devices/lab_pin.sym} 1100 840 0 0 {name=l31_B lab=VDDA}
-T {M6_3: second-stage load unit 3 of 7: 2.1 uA, gm5 45 uS puts the output pole near 0.7 MHz into 10 pF (3.8x the crossover)} 1120 820 0 0 0.2 0.2 {}
+T {M6_3: second-stage load unit 3 of 7: 2.1 uA; gm5 about 45 uS puts the output pole near the crossover into C_PG (32-35 pF), where RZ's zero covers it} 1120 820 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1440 0 0 0 {name=M6_4 spiceprefix=X model=pfet_01v8 W=16 L=2}
 C {devices/lab_pin.sym} 1460 30 0 0 {name=l32_D lab=OUT}
 C {devices/lab_pin.sym} 1420 0 0 1 {name=l32_G lab=PB2}
 C {devices/lab_pin.sym} 1460 -30 0 0 {name=l32_S lab=VDDA}
 C {devices/lab_pin.sym} 1460 0 0 0 {name=l32_B lab=VDDA}
-T {M6_4: second-stage load unit 4 of 7: 2.1 uA, gm5 45 uS puts the output pole near 0.7 MHz into 10 pF (3.8x the crossover)} 1480 -20 0 0 0.2 0.2 {}
+T {M6_4: second-stage load unit 4 of 7: 2.1 uA; gm5 about 45 uS puts the output pole near the crossover into C_PG (32-35 pF), where RZ's zero covers it} 1480 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1440 120 0 0 {name=M6_5 spiceprefix=X model=pfet_01v8 W=16 L=2}
 C {devices/lab_pin.sym} 1460 150 0 0 {name=l33_D lab=OUT}
 C {devices/lab_pin.sym} 1420 120 0 1 {name=l33_G lab=PB2}
 C {devices/lab_pin.sym} 1460 90 0 0 {name=l33_S lab=VDDA}
 C {devices/lab_pin.sym} 1460 120 0 0 {name=l33_B lab=VDDA}
-T {M6_5: second-stage load unit 5 of 7: 2.1 uA, gm5 45 uS puts the output pole near 0.7 MHz into 10 pF (3.8x the crossover)} 1480 100 0 0 0.2 0.2 {}
+T {M6_5: second-stage load unit 5 of 7: 2.1 uA; gm5 about 45 uS puts the output pole near the crossover into C_PG (32-35 pF), where RZ's zero covers it} 1480 100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1440 240 0 0 {name=M6_6 spiceprefix=X model=pfet_01v8 W=16 L=2}
 C {devices/lab_pin.sym} 1460 270 0 0 {name=l34_D lab=OUT}
 C {devices/lab_pin.sym} 1420 240 0 1 {name=l34_G lab=PB2}
 C {devices/lab_pin.sym} 1460 210 0 0 {name=l34_S lab=VDDA}
 C {devices/lab_pin.sym} 1460 240 0 0 {name=l34_B lab=VDDA}
-T {M6_6: second-stage load unit 6 of 7: 2.1 uA, gm5 45 uS puts the output pole near 0.7 MHz into 10 pF (3.8x the crossover)} 1480 220 0 0 0.2 0.2 {}
+T {M6_6: second-stage load unit 6 of 7: 2.1 uA; gm5 about 45 uS puts the output pole near the crossover into C_PG (32-35 pF), where RZ's zero covers it} 1480 220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1440 360 0 0 {name=M6_7 spiceprefix=X model=pfet_01v8 W=16 L=2}
 C {devices/lab_pin.sym} 1460 390 0 0 {name=l35_D lab=OUT}
 C {devices/lab_pin.sym} 1420 360 0 1 {name=l35_G lab=PB2}
 C {devices/lab_pin.sym} 1460 330 0 0 {name=l35_S lab=VDDA}
 C {devices/lab_pin.sym} 1460 360 0 0 {name=l35_B lab=VDDA}
-T {M6_7: second-stage load unit 7 of 7: 2.1 uA, gm5 45 uS puts the output pole near 0.7 MHz into 10 pF (3.8x the crossover)} 1480 340 0 0 0.2 0.2 {}
+T {M6_7: second-stage load unit 7 of 7: 2.1 uA; gm5 about 45 uS puts the output pole near the crossover into C_PG (32-35 pF), where RZ's zero covers it} 1480 340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1440 480 0 0 {name=MPC spiceprefix=X model=pfet_01v8 W=16 L=2}
 C {devices/lab_pin.sym} 1460 510 0 0 {name=l36_D lab=VBC}
 C {devices/lab_pin.sym} 1420 480 0 1 {name=l36_G lab=PB2}
@@ -339,43 +339,59 @@ C {devices/lab_pin.sym} 2140 600 0 1 {name=l53_G lab=EQ}
 C {devices/lab_pin.sym} 2180 630 0 0 {name=l53_S lab=OUT}
 C {devices/lab_pin.sym} 2180 600 0 0 {name=l53_B lab=VSSA}
 T {MEQ: EQ: diode-connects the second stage for one cycle, so each trial starts at its own trip point; minimum size} 2200 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2160 720 0 0 {name=RZ spiceprefix=X model=res_high_po W=0.35 L=60}
+C {sky130_fd_pr/res_high_po.sym} 2160 720 0 0 {name=RZ spiceprefix=X model=res_high_po W=0.35 L=100}
 C {devices/lab_pin.sym} 2160 750 0 0 {name=l54_M lab=NZ}
 C {devices/lab_pin.sym} 2160 690 0 0 {name=l54_P lab=TRIMP}
 C {devices/lab_pin.sym} 2140 720 0 1 {name=l54_B lab=VSSA}
-T {RZ: nulling resistor, about 61 kOhm (2.7/gm5): Miller zero into the left half plane} 2200 700 0 0 0.2 0.2 {}
+T {RZ: nulling resistor, about 100 kOhm: its zero (near 230 kHz with the 9 pF Cc) sits at the crossover, as C_PG (32-35 pF) puts the output pole there; and after a hold on a ramping supply it returns the stale Cc charge to TRIMP slowly enough for the ramp mirror to follow (review R28, R32; doc/failures.md)} 2200 700 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2160 840 0 0 {name=CC_1 spiceprefix=X model=cap_mim_m3_1 W=27.3 L=27.3 MF=1}
 C {devices/lab_pin.sym} 2160 810 0 0 {name=l55_c0_1 lab=CCF}
 C {devices/lab_pin.sym} 2160 870 0 0 {name=l55_c1_1 lab=NZ}
-T {CC_1: Miller capacitor unit 1 of 4, together about 6 pF (the area and nearly the perimeter of one 55 um plate): crossover 185 kHz with loop factor 0.4 (ota_ol, tt); units of at most 30 um a side, the kit generator's limit (review R25); top plate (metal 4) on CCF, the plate that floats in CMP, so that it carries the least stray capacitance (17 fF extracted against 59 as the bottom plate)} 2200 820 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2160 960 0 0 {name=CC_2 spiceprefix=X model=cap_mim_m3_1 W=27.3 L=27.3 MF=1}
 C {devices/lab_pin.sym} 2160 930 0 0 {name=l55_c0_2 lab=CCF}
 C {devices/lab_pin.sym} 2160 990 0 0 {name=l55_c1_2 lab=NZ}
-T {CC_2: Miller capacitor unit 2 of 4, together about 6 pF (the area and nearly the perimeter of one 55 um plate): crossover 185 kHz with loop factor 0.4 (ota_ol, tt); units of at most 30 um a side, the kit generator's limit (review R25); top plate (metal 4) on CCF, the plate that floats in CMP, so that it carries the least stray capacitance (17 fF extracted against 59 as the bottom plate)} 2200 940 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2160 1080 0 0 {name=CC_3 spiceprefix=X model=cap_mim_m3_1 W=27.3 L=27.3 MF=1}
 C {devices/lab_pin.sym} 2160 1050 0 0 {name=l55_c0_3 lab=CCF}
 C {devices/lab_pin.sym} 2160 1110 0 0 {name=l55_c1_3 lab=NZ}
-T {CC_3: Miller capacitor unit 3 of 4, together about 6 pF (the area and nearly the perimeter of one 55 um plate): crossover 185 kHz with loop factor 0.4 (ota_ol, tt); units of at most 30 um a side, the kit generator's limit (review R25); top plate (metal 4) on CCF, the plate that floats in CMP, so that it carries the least stray capacitance (17 fF extracted against 59 as the bottom plate)} 2200 1060 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2160 1200 0 0 {name=CC_4 spiceprefix=X model=cap_mim_m3_1 W=27.3 L=27.3 MF=1}
 C {devices/lab_pin.sym} 2160 1170 0 0 {name=l55_c0_4 lab=CCF}
 C {devices/lab_pin.sym} 2160 1230 0 0 {name=l55_c1_4 lab=NZ}
-T {CC_4: Miller capacitor unit 4 of 4, together about 6 pF (the area and nearly the perimeter of one 55 um plate): crossover 185 kHz with loop factor 0.4 (ota_ol, tt); units of at most 30 um a side, the kit generator's limit (review R25); top plate (metal 4) on CCF, the plate that floats in CMP, so that it carries the least stray capacitance (17 fF extracted against 59 as the bottom plate)} 2200 1180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2880 840 0 0 {name=CR_1 spiceprefix=X model=cap_mim_m3_1 W=27.3 L=27.3 MF=1}
 C {devices/lab_pin.sym} 2880 810 0 0 {name=l57_c0_1 lab=CRF}
 C {devices/lab_pin.sym} 2880 870 0 0 {name=l57_c1_1 lab=X}
-T {CR_1: replica of CC_1, unit 1 of 4, from VDDA (through MSR) into the diode MX: while the supply ramps, OUT = PG follows VDDA and CC feeds Cc dVDDA/dt into TRIMP; CR feeds the same current into MX, which MY sinks from TRIMP again, so the pair needs no input error to supply it (VREF 0.51% off with a 1 ms ramp at -40 C without it: review R16, doc/failures.md); outside the loop, so the phase margin keeps (into TRIMN it cost 13 degrees)} 2920 820 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2880 960 0 0 {name=CR_2 spiceprefix=X model=cap_mim_m3_1 W=27.3 L=27.3 MF=1}
 C {devices/lab_pin.sym} 2880 930 0 0 {name=l57_c0_2 lab=CRF}
 C {devices/lab_pin.sym} 2880 990 0 0 {name=l57_c1_2 lab=X}
-T {CR_2: replica of CC_2, unit 2 of 4, from VDDA (through MSR) into the diode MX: while the supply ramps, OUT = PG follows VDDA and CC feeds Cc dVDDA/dt into TRIMP; CR feeds the same current into MX, which MY sinks from TRIMP again, so the pair needs no input error to supply it (VREF 0.51% off with a 1 ms ramp at -40 C without it: review R16, doc/failures.md); outside the loop, so the phase margin keeps (into TRIMN it cost 13 degrees)} 2920 940 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2880 1080 0 0 {name=CR_3 spiceprefix=X model=cap_mim_m3_1 W=27.3 L=27.3 MF=1}
 C {devices/lab_pin.sym} 2880 1050 0 0 {name=l57_c0_3 lab=CRF}
 C {devices/lab_pin.sym} 2880 1110 0 0 {name=l57_c1_3 lab=X}
-T {CR_3: replica of CC_3, unit 3 of 4, from VDDA (through MSR) into the diode MX: while the supply ramps, OUT = PG follows VDDA and CC feeds Cc dVDDA/dt into TRIMP; CR feeds the same current into MX, which MY sinks from TRIMP again, so the pair needs no input error to supply it (VREF 0.51% off with a 1 ms ramp at -40 C without it: review R16, doc/failures.md); outside the loop, so the phase margin keeps (into TRIMN it cost 13 degrees)} 2920 1060 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2880 1200 0 0 {name=CR_4 spiceprefix=X model=cap_mim_m3_1 W=27.3 L=27.3 MF=1}
 C {devices/lab_pin.sym} 2880 1170 0 0 {name=l57_c0_4 lab=CRF}
 C {devices/lab_pin.sym} 2880 1230 0 0 {name=l57_c1_4 lab=X}
-T {CR_4: replica of CC_4, unit 4 of 4, from VDDA (through MSR) into the diode MX: while the supply ramps, OUT = PG follows VDDA and CC feeds Cc dVDDA/dt into TRIMP; CR feeds the same current into MX, which MY sinks from TRIMP again, so the pair needs no input error to supply it (VREF 0.51% off with a 1 ms ramp at -40 C without it: review R16, doc/failures.md); outside the loop, so the phase margin keeps (into TRIMN it cost 13 degrees)} 2920 1180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2160 1320 0 0 {name=CC_5 spiceprefix=X model=cap_mim_m3_1 W=27.3 L=27.3 MF=1}
+C {devices/lab_pin.sym} 2160 1290 0 0 {name=l55_c0_5 lab=CCF}
+C {devices/lab_pin.sym} 2160 1350 0 0 {name=l55_c1_5 lab=NZ}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2160 1440 0 0 {name=CC_6 spiceprefix=X model=cap_mim_m3_1 W=27.3 L=27.3 MF=1}
+C {devices/lab_pin.sym} 2160 1410 0 0 {name=l55_c0_6 lab=CCF}
+C {devices/lab_pin.sym} 2160 1470 0 0 {name=l55_c1_6 lab=NZ}
+T {CC_1..CC_6: Miller capacitor, about 9 pF in six units of the generator's largest size (27.3 um; review R25): with RZ, phase margin 57-69 deg with C_PG 32-35 pF at every corner and crossing, where 6 pF gave 31-46 (review R28); 12 pF gave 72-82 but slewed too slowly from start-up at ss_cold (doc/failures.md); top plate (metal 4) on CCF, the plate that floats in CMP, for the least stray charge} 2200 820 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2880 1320 0 0 {name=CR_5 spiceprefix=X model=cap_mim_m3_1 W=27.3 L=27.3 MF=1}
+C {devices/lab_pin.sym} 2880 1290 0 0 {name=l57_c0_5 lab=CRF}
+C {devices/lab_pin.sym} 2880 1350 0 0 {name=l57_c1_5 lab=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2880 1440 0 0 {name=CR_6 spiceprefix=X model=cap_mim_m3_1 W=27.3 L=27.3 MF=1}
+C {devices/lab_pin.sym} 2880 1410 0 0 {name=l57_c0_6 lab=CRF}
+C {devices/lab_pin.sym} 2880 1470 0 0 {name=l57_c1_6 lab=X}
+T {CR_1..CR_6: replica of CC, unit for unit, from VDDA (through MSR) into the diode MX: while VDDA ramps, OUT = PG follows it and CC feeds Cc dVDDA/dt into TRIMP; MY sinks the same current from TRIMP, so the pair needs no input error to supply it (review R16, doc/failures.md)} 2920 820 0 0 0.2 0.2 {}
+C {sky130_fd_pr/diode.sym} 3600 360 0 0 {name=DSR spiceprefix=X model=diode_pw2nd_05v5 area=0.2025 perim=1.8}
+C {devices/lab_pin.sym} 3600 330 0 0 {name=l_DSR_c lab=CMP}
+C {devices/lab_pin.sym} 3600 390 0 0 {name=l_DSR_a lab=VSSA}
+C {sky130_fd_pr/diode.sym} 3600 480 0 0 {name=DSC spiceprefix=X model=diode_pw2nd_05v5 area=0.2025 perim=1.8}
+C {devices/lab_pin.sym} 3600 450 0 0 {name=l_DSC_c lab=CMPB}
+C {devices/lab_pin.sym} 3600 510 0 0 {name=l_DSC_a lab=VSSA}
+C {sky130_fd_pr/diode.sym} 3600 600 0 0 {name=DEQ spiceprefix=X model=diode_pw2nd_05v5 area=0.2025 perim=1.8}
+C {devices/lab_pin.sym} 3600 570 0 0 {name=l_DEQ_c lab=EQ}
+C {devices/lab_pin.sym} 3600 630 0 0 {name=l_DEQ_a lab=VSSA}
+T {DSR, DSC, DEQ: antenna diodes (kit diode_pw2nd_05v5, 0.45 um square, to VSSA; area in um^2 and perim in um, as the combined models read them with scale 1u: the symbol's default area=1e12 would model a square metre) on the port nets CMP, CMPB and EQ, which reach only one small switch gate in the cell (MSR, MSC, MEQ): their wiring broke the kit's antenna ratio (review R26)} 3640 340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2880 0 0 0 {name=MSR spiceprefix=X model=pfet_01v8 W=0.42 L=0.35}
 C {devices/lab_pin.sym} 2900 -30 0 0 {name=l58_S lab=VDDA}
 C {devices/lab_pin.sym} 2860 0 0 1 {name=l58_G lab=CMP}
@@ -435,6 +451,7 @@ copies as the DAC's unit does. MN2 and MN3 are cascoded (MNC2, MNC3, gate NCAS f
 and its PB units are cascoded alike (MTC, MPBC, gate PC), so MT and MPB share one VDS, and the pair's body is
 NW, a follower of INN a fixed VSB above TAIL. I_unit/I_tail then moves 0.07% over 1.62-1.98 V (was 4%).
 CMP mode (CMP=VDDA, CMPB=0): MSC opens Cc at the OUT end; EQ=1 diode-connects the second stage (TRIMP to OUT)
-for one cycle, so each trial starts at the trip point. CMP itself is not used inside (port kept for the interface).
-Supply current about 6.7 uA at tt (ota_ol bench).} -200 -420 0 0 0.3 0.3 {}
+for one cycle, so each trial starts at the trip point; CMP opens MSR, the replica CR's switch, as CMPB opens MSC.
+CMP, CMPB and EQ reach only switch gates here, so each has an antenna diode (DSR, DSC, DEQ).
+Supply current about 6.9 uA at tt (ota_ol bench).} -200 -420 0 0 0.3 0.3 {}
 

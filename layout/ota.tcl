@@ -15,7 +15,9 @@
 #   P1   PMOS tail (MT/MTC), PB mirror, PB2 diodes, MNW, MPC, second-stage load M6, just above the
 #        pair (VDDA well)
 #   P2   the short PMOS: PG-family units MB, PC diode, CR switch MSR, ramp biases MBX, MBX2
-#   CAP  RZ, then Cc as a 2x2 of MIM units (CC_1..4), the replica group CR_1..4 as a 2x2 to its right
+#   CAP  RZ, then Cc as two columns of three MIM units (CC_1..6), the replica group CR_1..6 alike
+#        to its right
+# Left of the spine: the antenna diodes of CMP, CMPB and EQ
 # Every device terminal rises in metal 2 to a metal-3 track in the channel above its row; a track
 # whose net leaves the row runs left to that net's spine column (0.8 um pitch). The MIM groups join
 # in metal 3 (bottom plates) and metal 4 (top plates).
@@ -374,13 +376,14 @@ pr nwell [expr {$XB - 1.5}] [expr {$yP0}] [expr {$xe1 + 1.5}] [expr {$rt1 + 1.4}
 pr nwell [expr {$XB - 1.5}] [expr {$ytop1 + 2.5 - 1.7}] [expr {$xe2 + 1.5}] [expr {$rt2 + 1.4}]
 set xmax [expr {max($xmax,$xmx)}]
 
-# ------------------------------------------------------------------ CAP: RZ, Cc and CR (2x2 MIM each)
+# ------------------------------------------------------------------ CAP: RZ, Cc and CR (2x3 MIM each)
 set yC0 [expr {$ytop2 + 3.0}]
-# RZ: res_high_po 0.35 x 60, straight, its guard ring (p-tap, metal 1 on both sides) to VSSA
-lassign [dev xRZ sky130_fd_pr__res_high_po_0p35 [expr {$XB + 1.0}] $yC0 w 0.35 l 60 m 1 nx 1 \
+# RZ: res_high_po 0.35 x 100, straight, its guard ring (p-tap, metal 1 on both sides) to VSSA
+set rzl 100.0
+lassign [dev xRZ sky130_fd_pr__res_high_po_0p35 [expr {$XB + 1.0}] $yC0 w 0.35 l $rzl m 1 nx 1 \
     guard 1 viagl 100 viagr 100] rcx rcy rbw rbh rx1 ry1 rx2 ry2
-set yRt [expr {$rcy + 31.0}]
-set yRb [expr {$rcy - 31.0}]
+set yRt [expr {$rcy + $rzl/2.0 + 1.0}]
+set yRb [expr {$rcy - $rzl/2.0 - 1.0}]
 sp_m1 VSSA [expr {$rcx - 0.74}] $rcy
 # bottom end to TRIMP
 v1 $rcx $yRb
@@ -397,63 +400,77 @@ sp_m3 NZ $rcx $yRt
 proc mim {name x y} {
     return [dev $name sky130_fd_pr__cap_mim_m3_1 $x $y w 27.3 l 27.3 m 1 nx 1 ny 1]
 }
-# a 2x2 group with its lower left at (x, y): bottom plates joined in metal 3, top plates in metal 4
-# (vertical bridges in each column, a U above the group at yu); returns {x2 ybot ytop cols}
-proc mimgroup {names x y yu} {
+# a group of two columns with its lower left at (x, y), units named row by row from the bottom
+# (left, right): bottom plates joined in metal 3, top plates in metal 4 (vertical bridges in each
+# column, a U du above the group); returns {x2 ybot ytop xleft yu}
+proc mimgroup {names x y du} {
     set g 1.2
-    set cells {}
-    lassign $names n1 n2 n3 n4
-    set c1 [mim $n1 $x $y]
-    set x2 [expr {[lindex $c1 6] + $g}]
-    set c2 [mim $n2 $x2 $y]
-    set y2 [expr {[lindex $c1 7] + $g}]
-    set c3 [mim $n3 $x $y2]
-    set c4 [mim $n4 $x2 $y2]
-    # bottom plates: fill the gaps in metal 3
-    pr metal3 [lindex $c1 4] [lindex $c1 5] [lindex $c4 6] [lindex $c4 7]
-    foreach {lo hi} [list $c1 $c3 $c2 $c4] {
-        set cx [lindex $lo 0]
-        pr metal4 [expr {$cx - 12.0}] [expr {[lindex $lo 1] + 13.0}] [expr {$cx + 10.0}] [expr {[lindex $hi 1] - 13.0}]
-        pr metal4 [expr {$cx - 12.0}] [expr {[lindex $hi 1] + 13.0}] [expr {$cx + 10.0}] [expr {$yu + 0.75}]
+    set rows {}
+    set yr $y
+    foreach {nl nr} $names {
+        set cl [mim $nl $x $yr]
+        set cr [mim $nr [expr {[lindex $cl 6] + $g}] $yr]
+        lappend rows [list $cl $cr]
+        set yr [expr {[lindex $cl 7] + $g}]
     }
-    pr metal4 [expr {[lindex $c3 0] - 12.0}] [expr {$yu - 0.75}] [expr {[lindex $c4 0] + 10.0}] [expr {$yu + 0.75}]
-    return [list [lindex $c4 6] [lindex $c1 5] [lindex $c4 7] [lindex $c1 4]]
+    set first [lindex $rows 0 0]
+    set last [lindex $rows end 1]
+    set yu [expr {[lindex $last 7] + $du}]
+    # bottom plates: fill the gaps in metal 3
+    pr metal3 [lindex $first 4] [lindex $first 5] [lindex $last 6] [lindex $last 7]
+    foreach col {0 1} {
+        set cx [lindex $rows 0 $col 0]
+        for {set r 0} {$r < [llength $rows] - 1} {incr r} {
+            set lo [lindex $rows $r $col 1]
+            set hi [lindex $rows [expr {$r + 1}] $col 1]
+            pr metal4 [expr {$cx - 12.0}] [expr {$lo + 13.0}] [expr {$cx + 10.0}] [expr {$hi - 13.0}]
+        }
+        pr metal4 [expr {$cx - 12.0}] [expr {[lindex $rows end $col 1] + 13.0}] [expr {$cx + 10.0}] [expr {$yu + 0.75}]
+    }
+    pr metal4 [expr {[lindex $rows end 0 0] - 12.0}] [expr {$yu - 0.75}] [expr {[lindex $rows end 1 0] + 10.0}] [expr {$yu + 0.75}]
+    return [list [lindex $last 6] [lindex $first 5] [lindex $last 7] [lindex $first 4] $yu]
 }
 set xCC [expr {$XB + 6.0}]
 set yCCb [expr {$yRb + 3.5}]
-set yU $yRt
-lassign [mimgroup {xCC_1 xCC_2 xCC_3 xCC_4} $xCC $yCCb $yU] xCCe yCCbot yCCtop xCCl
+lassign [mimgroup {xCC_1 xCC_2 xCC_3 xCC_4 xCC_5 xCC_6} $xCC $yCCb 1.5] \
+    xCCe yCCbot yCCtop xCCl yU
 # The floating plate in CMP (CCF) is the top plate, metal 4, whose capacitance to the substrate is
-# small (17 fF extracted, 59 as the bottom plate); the bottom plate (metal 3) is NZ, which RZ drives
-# at all times. It was tried against the release kick, which it did not move (doc/failures.md); it
-# stays as the plate that floats should carry the least stray charge.
+# small (17 fF extracted for four units, 59 as the bottom plate); the bottom plate (metal 3) is NZ,
+# which RZ drives at all times. It was tried against the release kick, which it did not move
+# (doc/failures.md); it stays as the plate that floats should carry the least stray charge.
 # CCF: the U of the Cc group's top plates to the spine in metal 4
 sp_m4 CCF [expr {$xCC + 3.0}] $yU
 # NZ: the Cc group's bottom plate to the spine
 sp_m3 NZ $xCCl [expr {($yCCbot + $yCCtop) / 2.0}]
 set xmax [expr {max($xmax, $xCCe)}]
-set ytopall [expr {$yU + 1.0}]
 
-# The replica group CR_1..4 right of Cc: its top plates (CRF, floating in CMP as CCF does) by a U
-# above Cc's, its bottom plate (X) under the Cc group, both to the spine.
-# The replica group is in the schematic (CR_1..4: top plate CRF, switched to VDDA by MSR in row P2;
-# bottom plate X, the ramp mirror's diode MX in row N1); with_cr 0 leaves its room empty.
-set with_cr 1
-set crnames {xCR_1 xCR_2 xCR_3 xCR_4}
-if {$with_cr} {
-    set xCR [expr {$xCCe + 3.0}]
-    set yU2 [expr {$yU + 2.5}]
-    lassign [mimgroup $crnames $xCR $yCCb $yU2] xCRe yCRbot yCRtop xCRl
-    sp_m4 CRF [expr {$xCR + 3.0}] $yU2
-    # bottom plate: metal 3 down from the group and left under the Cc group to the spine
-    set yTN [expr {$yCCbot - 2.0}]
-    pr metal3 $xCRl $yTN [expr {$xCRl + 2.0}] $yCRbot
-    sp_m3 X [expr {$xCRl + 2.0}] [expr {$yTN + 0.2}]
-    set xmax [expr {max($xmax, $xCRe)}]
-    set ytopall [expr {$yU2 + 1.0}]
-} else {
-    # room kept for the four replica units
-    set xmax [expr {max($xmax, $xCCe + 3.0 + 2*29.16 + 1.2)}]
+# The replica group CR_1..6 right of Cc: its top plates (CRF, switched to VDDA by MSR in row P2,
+# floating in CMP as CCF does) by a U above Cc's, its bottom plate (X, the ramp mirror's diode MX
+# in row N1) under the Cc group, both to the spine.
+set xCR [expr {$xCCe + 3.0}]
+lassign [mimgroup {xCR_1 xCR_2 xCR_3 xCR_4 xCR_5 xCR_6} $xCR $yCCb 4.0] \
+    xCRe yCRbot yCRtop xCRl yU2
+sp_m4 CRF [expr {$xCR + 3.0}] $yU2
+# bottom plate: metal 3 down from the group and left under the Cc group to the spine
+set yTN [expr {$yCCbot - 2.0}]
+pr metal3 $xCRl $yTN [expr {$xCRl + 2.0}] $yCRbot
+sp_m3 X [expr {$xCRl + 2.0}] [expr {$yTN + 0.2}]
+set xmax [expr {max($xmax, $xCRe)}]
+set ytopall [expr {$yU2 + 1.0}]
+
+# ------------------------------------------------------------------ antenna diodes (review R26)
+# CMP, CMPB and EQ reach only one small gate each in this cell (MSR, MSC, MEQ), so their wiring
+# counted against those gates alone (Magic's antennacheck: up to 2037 against the kit's 400). A kit
+# diode (diode_pw2nd_05v5, 0.45 um square, anode the substrate, VSSA) hangs on each, left of the
+# spine, joined in metal 1 to its column at the column's own track: a column stretched down to a
+# diode ran 10 um beside NB and coupled EQ's edges into the bias (1 fF; comparator_resolve 2.45 to
+# 2.92 us at ff_hot: doc/failures.md).
+foreach {n name xd} {CMP xDSR -2.0 CMPB xDSC -4.5 EQ xDEQ -2.0} {
+    set yd [tcl::mathfunc::min {*}$spy($n)]
+    lassign [dev $name sky130_fd_pr__diode_pw2nd_05v5 [expr {$xd - 0.915}] [expr {$yd - 0.915}] \
+        w 0.45 l 0.45] dcx dcy
+    sp_m1 $n $dcx $dcy
+    puts "antenna diode $name on $n at ($dcx, $dcy)"
 }
 
 # ------------------------------------------------------------------ spine columns and ports

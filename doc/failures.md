@@ -107,6 +107,76 @@ switched out in CMP (MSR, MSC).
 VDDA through Chold). Fix: the kick and the droop are read on the mirror's drive v(VDDA) - v(PG), the
 same as PG's move on a flat supply.
 
+**Phase margin lost to the load on PG (review R28).** C_PG, the second stage's load behind the HOLD
+switch, grew from 18-21 pF (Chold at 8.9 pF) to 32-35 pF (the core's mirror at four times its gate
+area, Chold 0.2 pF), and with Cc at 6 pF and RZ at 61 kOhm the loop's margin fell to 38.5 / 42.1 /
+35.4 deg at tt / ss_cold / ff_hot and 31.2 deg at ss with low passives (`signoff sim
+signoff/sievetrimref.toml loop --corner tt,ss_cold,ff_hot`, `signoff sim bench/crossings.toml loop`,
+extracted cells with the core of d213257); it had been 51.0-56.5, 48.0 at the crossings. The output
+pole gm5/C_PG had come down to the crossover. Attempts (scratch copies of those runs' netlists with
+the OTA edited; worst of tt, ss_cold, ff_hot and the crossings): twice the second-stage current (14 M6
+units, M5 W34), 49 deg, and RZ moved with it 45-48 (more gm5 stops paying once the load mirror's pole
+at TRIMN and the core's own poles set the phase); Cc 12 pF with RZ 100 kOhm, no extra current, 71.8
+deg on the drawn cell, but the start-up then missed settled_at_hold_fast_ramp by far (28.7 mV at
+ss_cold against 1) and settled_at_hold_high_supply (2.0 mV): the OTA starts unbiased (its bias is a
+PG copy and PG sits at VDDA until the core starts), TRIMP sits near 0 V while the injector pulls PG
+down through Cc, and the first stage must then slew TRIMP to M5's VGS, 0.5 V at ss_cold, through Cc
+with the few hundred nA that a core held near the injector's threshold asks of it: about 20 us with
+6 pF, 45 with 12, past the 60-cycle first settle (scratch traces of the startup run). 10.5 pF: 2.0 mV;
+9 pF: 0.64. Two more M6 units with 9 pF (+0.6 uA) bought 3-4 degrees but put the slow-ramp kick at
+5.0 mV. Fix: Cc 9 pF (six units; CR likewise) and RZ 100 kOhm (0.35 x 100; 85 and 130 kOhm gave
+less), no extra current: 63.2 / 67.4 / 59.8 deg at tt / ss_cold / ff_hot, 57.4-68.7 at the
+crossings (57.4 at ss with low passives, 58.5 at ff, 1.62 V, 85 C), gain margin 13.2-18.1 dB (was
+16-37), crossover 116-174 kHz; comparator_resolve 2.63 us at ff_hot, 2.71 at worst over the crossings (was 2.46
+and 2.69: RZ and the larger bottom plate hang on TRIMP in CMP). The design target of 60 deg is missed at ff_hot by 0.2 and at four
+crossings by up to 2.6; more Cc needs a longer first settle (logic), more gm5 a smaller slow-ramp kick.
+
+**Release kick on a slow ramp at 85 C (review R32).** With the supply up in 1 ms, VDDA rises 55 mV
+over the 28 us hold. PG follows it (Chold, the mirror's gates), but Cc's floating plate (CCF) keeps
+its level from the hold's start, and so does CR's (CRF): both are 55 mV stale at the release. Cc's
+share reaches TRIMP through RZ at once (NZ jumps 49 mV: about 0.8 uA with RZ at 61 kOhm), and the
+Miller loop turns it into a fall of OUT and PG; CR's equal share goes into the ramp mirror's diode MX
+and comes back out of TRIMP through MY only with X's time constant, CR nVT/I(MBX), about 3 us. So PG
+moves by some 20 mV, peaking 0.3-0.8 us after the release; the row's 100 ns window catches its
+start: 7.75 mV at ff_hot, 85 C, 3.76 at -40 C, where the OTA moves OUT more slowly, against 4.1 on
+the 200 us ramp, whose kick is OUT's own charge and is over within 0.2 us (scratch probes of
+`signoff sim signoff/sievetrimref.toml startup --corner ff_hot --at tramp=1e-3`, e636de3). Neither
+MBX's bias nor the droop over the hold (-0.39 mV) nor OUT's level at EQ (as on a flat supply) is the
+cause. Attempts (scratch copies, C_PG 32-37 pF): MBX and MBX2 at four times their bias, window 4.5
+to 4.7 mV, peak 22 to 19 mV (matching RZ Cc needs about 0.7 uA of MY bias on TRIMP); a 12 pF
+capacitor from CCF to VDDA to make the floating plate follow the supply, 8.6 mV (worse). Fix, in
+the OTA: RZ at 100 kOhm returns Cc's stale charge at about 0.5 uA (with Cc at 12 pF the window read
+4.4 mV at 100 kOhm, 5.1 at 80); the core's larger C_PG had alone brought it to 6.05 mV. Now 4.53 mV
+at ff_hot, 85 C, 1 ms, and 0.36-3.22 mV in the other eleven cases of corner, ramp and temperature
+(row slow_ramp_release_kick, `signoff sim signoff/sievetrimref.toml startup --corner
+tt,ss_cold,ff_hot`); the whole move there still peaks at 18.1 mV, 0.8 us after the release, and the
+loop has it back within 5 us (VREF's error with READY high 0.012%). What is left is the stale charge
+itself: a cure needs both of Cc's plates driven during the hold (CCF at a PG-level replica, NZ at a
+TRIMP-level one, which must not load TRIMP in CMP), or a shorter hold; neither is in this change.
+
+**Antenna ratio on the switch gates (review R26).** `make antenna` found five violations on the
+drawn OTA: EQ (metal2 406, metal3 1902), CMPB (418, 2037), CMP (950) against 400; each port net
+reached one small gate (MEQ, MSC, MSR) and no diffusion. Fix: a kit diode diode_pw2nd_05v5 (0.45 um
+square, to VSSA) on each, in the schematic (DSR, DSC, DEQ) and the layout; `make antenna` clean. The
+first placement, under the spine with each column stretched down to its diode, ran EQ's column 10 um
+beside NB's: 1 fF, through which EQ's edges moved the bias at each trial; comparator_resolve went
+from 2.45 to 2.92 us at ff_hot (`signoff sim ... comparator --corner ff_hot`; 2.45 with that one
+capacitor removed from the run's netlist). Fix: the diodes left of the spine, each joined in metal 1
+to its column at the column's own track, so no column grows; 2.64 us.
+The diodes' area and perimeter are in um^2 and um, as the extracted netlist writes them and the
+combined models read them under scale 1u; the xschem symbol's default (area=1e12, perim=4e6) would
+model a diode of a square metre (a scratch deck: 160 uF).
+
+**Line regulation run voided again by Rf's overflow.** With the changed OTA, linereg at ff_hot, -40 C,
+code 0 stopped on "Error: 4.85e+163, 2 out of range for ^" in res_xhigh_po's body (the trap of the
+whole-circuit entry below) while source stepping found the sweep's 1.70 V point; the value after it
+was right (0.188 mV/V). Every operating point of these decks already needs gmin stepping (the runs
+of e636de3 too), so a small change reshuffles where it fails: removing the antenna diodes, or RZ at
+61 kOhm, also cleared it. Attempts: more Newton iterations (itl1, itl2 500), three more runs failed;
+a first guess of 0.75 V for PG, two. Fix: bench/linereg.sp guesses PG at 0.7 V besides the output
+branch; all 18 runs of `signoff sim signoff/sievetrimref.toml linereg --corner tt,ss_cold,ff_hot`
+end clean.
+
 ## cal_switches and out_filter
 
 **Leaky HOLD switch.** An lvt PMOS half leaked 1.2 uA into PG at ff_hot when off with OTA_OUT at VDDA
