@@ -56,3 +56,29 @@ def test_error_in_log_fails():
 def test_missing_gds_fails(tmp_path):
     with pytest.raises(antenna.CheckError, match="missing"):
         antenna.check(str(tmp_path / "absent.gds"))
+
+
+FAULT = os.path.join(ROOT, "tests", "faults", "ota_eq_antenna_diode_dropped.patch")
+MAGICRC = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/magic/sky130A.magicrc")
+
+
+def test_planted_fault_is_caught(tmp_path):
+    """The planted layout fault (EQ's antenna diode left out of layout/ota.tcl) applied to a copy: the
+    copy's GDS, built by Magic as the Makefile builds it, must fail the check on MEQ's gate."""
+    import shutil
+    import subprocess
+    (tmp_path / "layout").mkdir()
+    shutil.copy(os.path.join(ROOT, "layout", "ota.tcl"), tmp_path / "layout" / "ota.tcl")
+    with open(FAULT) as patch:
+        subprocess.run(["patch", "-p1", "-s", "-d", str(tmp_path)], stdin=patch, check=True)
+    build = tmp_path / "build"
+    build.mkdir()
+    with open(build / "magic.log", "w") as log:
+        subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", MAGICRC, "../layout/ota.tcl"],
+                       cwd=build, stdin=subprocess.DEVNULL, stdout=log, stderr=subprocess.STDOUT,
+                       check=True, timeout=600)
+    name, found = antenna.check(str(build / "ota.gds"), work_root=str(tmp_path / "antenna"))
+    assert name == "ota"
+    assert found, "the planted fault was not caught"
+    log = (tmp_path / "antenna" / "ota" / "magic.log").read_text()
+    assert "Cell: xMEQ" in log

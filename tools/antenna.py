@@ -82,12 +82,12 @@ def parse(log):
     return found
 
 
-def check(gds):
-    """Run Magic on one GDS; (name, violations) or CheckError."""
+def check(gds, work_root=WORK):
+    """Run Magic on one GDS in work_root/NAME/; (name, violations) or CheckError."""
     name = os.path.splitext(os.path.basename(gds))[0]
     if not os.path.isfile(gds):
         raise CheckError(f"{gds} is missing (run make layouts)")
-    work = os.path.join(WORK, name)
+    work = os.path.join(work_root, name)
     os.makedirs(work, exist_ok=True)
     for f in os.listdir(work):
         os.remove(os.path.join(work, f))
