@@ -22,6 +22,9 @@ sievetrimref startup: supply ramp, power-on reset at 1.55 V, calibration, READY
 *   pg_kick_mv     largest move of the mirror's drive v(VDDA) - v(PG) within 100 ns of the release edge
 *                  (HOLD falling) against its value 20 ns before HOLD rises, before the hold's droop
 *                  (review R2, R19); on a flat supply this is PG's own move
+*   pg_move_mv     largest move of the same drive from 20 ns before to 5 us after the release edge,
+*                  against the same reference: the kick and the loop's recovery from it (review R32:
+*                  on a slow ramp the floating Miller plates return a stale charge after the edge)
 *   droop_mv       the drive's change over the hold, 20 ns before HOLD rises to 20 ns before it falls
 *   handover_ratio core current when the injector's current last falls through 10 nA before HOLD rises
 *                  (switching edges later couple spikes through its PG pin), over the core current at
@@ -110,6 +113,12 @@ meas tran vsg_min min vsg from=$&k1 to=$&k2
 let up = vsg_max - vsg_hold
 let dn = vsg_hold - vsg_min
 let pg_kick_mv = (up*(up gt dn) + dn*(up le dn))*1e3
+let k6 = t_rel + 5u
+meas tran vsg_max5 max vsg from=$&k1 to=$&k6
+meas tran vsg_min5 min vsg from=$&k1 to=$&k6
+let up5 = vsg_max5 - vsg_hold
+let dn5 = vsg_hold - vsg_min5
+let pg_move_mv = (up5*(up5 gt dn5) + dn5*(up5 le dn5))*1e3
 let droop_mv = (vsg_hold - vsg_before)*1e3
 * settle before HOLD opens
 let k3 = t_hold - 5u
@@ -138,6 +147,7 @@ echo "vos_post_lsb = $&vos_post_lsb"
 echo "iq_ua = $&iq_ua"
 echo "inj_na = $&inj_na"
 echo "pg_kick_mv = $&pg_kick_mv"
+echo "pg_move_mv = $&pg_move_mv"
 echo "droop_mv = $&droop_mv"
 echo "settle_mv = $&settle_mv"
 echo "handover_ratio = $&handover_ratio"
