@@ -234,6 +234,15 @@ filtered part of their result by the pole's move instead (bench/psrr.sp, bench/n
 
 ## Layout
 
+**The antenna check read clean when it was not (review R26).** The first cut of tools/antenna.py ran
+Magic's `antennacheck` after `extract do antenna` and `extract all` and read the OTA as landed as
+clean, where the review had found five violations: antennacheck marks its violations as feedback
+entries and prints them only in its debug mode (the same batch with `antennacheck debug` printed all
+five, with or without the cell flattened; scratch runs on build/layout/ota.gds at 2d9941b). Fix: the
+script turns debug on, reads every line between "Running antenna checks." and "antennacheck
+finished.", and fails on a line it cannot read; tests/test_antenna.py builds the OTA with its EQ diode
+left out (tests/faults/ota_eq_antenna_diode_dropped.patch) and requires the check to fail there.
+
 **Release kick doubled on the extracted OTA.** With the drawn ota, the kick at ff_hot with code 0 was
 6.78 mV against 3.68 on the schematic (kick bench; with the ota alone back on its schematic, 3.51).
 Removing every extracted capacitor of the OTA gave 3.72 mV, removing those on OUT alone 3.46 (scratch
