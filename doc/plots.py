@@ -6,8 +6,9 @@ each naming the commit it was made at in its title line).
   vref_temp.png    VREF against temperature at tt, ss_cold and ff_hot, each with the code that the
                    start-up deck found at that corner held (bench/plots/startup_wave.sp, vref_temp.sp)
   startup.png      start-up and calibration at ss_cold (bench/plots/startup_wave.sp)
-  spread.png       the calibrated VREF of the 30 mismatch samples of the calmc bench, and their OTA
-                   offsets before and after trim, read from a signoff run's folder (--run, default
+  spread.png       the calibrated VREF of the calmc bench's mismatch samples (30 or more: a signoff
+                   run's 30, or the spread record's 200), with the sigma's 95% chi-square interval,
+                   and their OTA offsets before and after trim, read from a run folder (--run, default
                    build/signoff/sievetrimref: the calmc bench's per-sample logs spec/calmc/tt_sample_N)
   psrr_loop.png    PSRR at VREF and the OTA loop's gain and phase against frequency, three corners
   noise.png        output noise density at VREF, three corners (pole corrected, Rf's 4kTR apart)
@@ -26,6 +27,7 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
+from scipy.stats import chi2  # noqa: E402
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "tools"))
 from record_head import head  # noqa: E402
@@ -138,8 +140,12 @@ def draw_startup(t, code, tag):
 
 def spread(run, tag):
     logs = sorted(glob.glob(os.path.join(run, "spec", "calmc", "tt_sample_*", "run.log")))
-    if len(logs) != 30:
-        die(f"{run}/spec/calmc: expected the 30 samples' logs, found {len(logs)}")
+    n = len(logs)
+    if n < 30:
+        die(f"{run}/spec/calmc: expected 30 or more samples' logs, found {n}")
+    dirs = {os.path.basename(os.path.dirname(p)) for p in logs}
+    if dirs != {f"tt_sample_{k}" for k in range(1, n + 1)}:
+        die(f"{run}/spec/calmc: the samples are not seeds 1 to {n}")
     vref, pre, post = [], [], []
     for p in logs:
         log = open(p).read()
@@ -152,7 +158,11 @@ def spread(run, tag):
     a1.hist((vref - m) / m * 100, bins=10, color="tab:blue")
     a1.set_xlabel("calibrated VREF - mean (%)")
     a1.set_ylabel("samples")
-    a1.set_title(f"30 samples, tt: 3 sigma = {300 * s / m:.2f}% (limit 1.0%)", fontsize=9)
+    # the sigma's 95% interval from the chi-square law with n - 1 degrees of freedom
+    lo = s * np.sqrt((n - 1) / chi2.ppf(0.975, n - 1))
+    hi = s * np.sqrt((n - 1) / chi2.ppf(0.025, n - 1))
+    a1.set_title(f"{n} samples, tt: 3 sigma = {300 * s / m:.2f}% (95%: {300 * lo / m:.2f}-"
+                 f"{300 * hi / m:.2f}%; limit 1.0%)", fontsize=8)
     bins = np.linspace(min(pre.min(), post.min()), max(pre.max(), post.max()), 16)
     a2.hist(pre, bins=bins, alpha=0.6, label=f"before trim, sigma {pre.std(ddof=1):.2f} mV")
     a2.hist(post, bins=bins, alpha=0.6, label=f"after trim, sigma {post.std(ddof=1):.3f} mV")
