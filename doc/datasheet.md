@@ -22,10 +22,10 @@ search, clocked at 1 MHz, finds VOFF with the amplifier turned into a comparator
 through a current DAC; then the reference is released through a 0.2-0.5 kHz RC filter and READY rises.
 
 - Supply 1.62 to 1.98 V (one supply, VDDA; the logic runs on it too), -40 to 85 C.
-- VREF about 1.226 V; calibrated mismatch spread 0.39% at 3 sigma on 200 samples at tt (95% interval
-  0.35-0.43%; limit 1.0%, the 0.5% stretch met: doc/records/spread_centred.md, the mirror of four
-  times the gate area and the centred search; 0.61%, interval 0.55-0.68%, on the design of e636de3:
-  doc/records/spread_landed.md), tempco at most 23.0 ppm/C (box method, -40 to 85 C, limit 60).
+- VREF about 1.227 V; calibrated mismatch spread 0.38% at 3 sigma on 200 samples at tt (95% interval
+  0.35-0.42%; limit 1.0%, the 0.5% stretch met on the interval: doc/records/spread.md at 7d0691e;
+  0.61%, interval 0.55-0.68%, on the landed design before this change: doc/records/spread_landed.md),
+  tempco at most 23.0 ppm/C (box method, -40 to 85 C, limit 60).
 - 15.1 uA from VDDA after calibration (tt, 1.8 V, 27 C).
 - READY within 124.0 us of the supply reaching 1.62 V (limit 150 us).
 - Output for a 2 pF gate load, no DC load.

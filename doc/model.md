@@ -179,15 +179,16 @@ shift = LSB/2 keeps a bit while the run-mode offset is above -LSB/2, and --predi
 the unit on (half_lsb 0.455 to 0.512 in seeds 1 to 16 at tt, `signoff sim signoff/sievetrimref.toml model_samples --corner tt --samples 16 -j 3`, 44 s). The centring moves the mean of the residual,
 and of Vref by about -0.84 mV; the residual's sigma (LSB/sqrt(12)) and so the spread stay.
 
-With the mirror of four times the gate area and the centred search (doc/records/spread_centred.md,
-200 samples at 9a5fdc3: the core's 86a33f4 merged on c2faba1), kit against samples in mV at Vref: the
-mirror 1.195 / 1.268, R1 and R2 0.565 / 0.554, the PNPs 0.696 / 0.736, the residual 0.485 / 0.484, the
-comparator 0.485 / 0.154; the sums 1.643 (kit) and 1.648 (samples) against calmc's 1.585 (sigma/mean
-0.001292, 95% 0.001176-0.001433): +3.7% and +4.0%. The ratios measure 0.174% and 0.188% against the
-kit's 0.166%. calmc's residuals lie from -0.66 to +0.55 LSB, mean -0.03 LSB, 200 of 200 within one
-LSB; the rule's code is the transistors' in 187 samples, one code lower in 12 (the transistors keep a
-bit down to about 0.1 LSB below the rule's point), and there the model's Vref lies within 0.014 mV
-(sigma) of calmc's.
+With the mirror of four times the gate area, the centred search and the OTA of the phase margin's
+repair (doc/records/spread.md, 200 samples at 7d0691e), kit against samples in mV at Vref: the mirror
+1.195 / 1.268, R1 and R2 0.565 / 0.554, the PNPs 0.696 / 0.736, the residual 0.485 / 0.495, the
+comparator 0.485 / 0.139; the sums 1.643 (kit) and 1.650 (samples) against calmc's 1.564 (sigma/mean
+0.001275, 95% 0.001162-0.001414): +5.0% and +5.4%. The ratios measure 0.174% and 0.188% against the
+kit's 0.166%. calmc's residuals lie from -0.69 to +0.57 LSB, mean -0.04 LSB, 200 of 200 within one
+LSB; the rule's code is the transistors' in 185 samples, one code lower in 13 and one higher in 2,
+and where they agree the model's Vref lies within 0.014 mV (sigma) of calmc's. (An earlier record of
+the same mirror and search with the landed OTA, at 9a5fdc3, gave sigma/mean 0.001292 on the same
+seeds; it is not kept.)
 
 The landed record's model_samples run took 6.9 minutes for 200 samples at -j 3 (about 6 s a sample a core
 at that load), calmc 33 minutes.
@@ -197,7 +198,7 @@ at that load), calmc 33 minutes.
 - The comparison's own decision scatter (above): the DC rule decides at the run-mode balance (less
   the centring unit's half step), where the whole circuit's comparison scatters by about 0.15 LSB
   round it; the yield's comparator term bounds it at +-LSB/2.
-- The OTA's PG in the blocks is a stand-in's (eight units fed I1), not the loop's own node; the
+- The OTA's PG in the blocks is a stand-in's (a copy of M1 as drawn, fed I1), not the loop's own node; the
   emitter switches' on-resistance noise in series with the OTA's inputs (a hand estimate with 7 kOhm
   each, the switches bench's largest on-resistance: about 3% of the noise power at tt); the start-up
   injector's and the switches' leakage currents; VREF_CORE's output resistance in the filter's pole
