@@ -40,7 +40,9 @@ model/ holds the error-and-noise model (doc/model.md), which bench/model.py feed
 simulations and holds against the transistors. doc/datasheet.md is the datasheet, with its curves in
 doc/plots/; doc/design_review.rst lists the design reviews' findings and the run that shows each,
 doc/failures.md the design failures met on the way, and doc/records/ the recorded sweeps (the
-crossings of the operating range, review R6).
+crossings of the operating range, review R6, and the calibrated spread on 200 mismatch samples before
+and after this design's mirror and centring, review R27). `make antenna` is the project's own antenna
+check of the drawn cells (Magic's antennacheck; signoff's layout checks leave antennas out).
 
 ## Results
 
@@ -81,7 +83,10 @@ printed the same table.
     make              # leaf netlists (xschem), the SAR's cosim library (Verilator), the drawn cells'
                       # GDS (Magic), the whole circuit at tt
     make test         # signoff on every configuration in signoff/, each bench's time, the pending list
+    make antenna      # Magic's antennacheck on every drawn cell's GDS (make test runs it)
     make record-r6    # recorded, outside CI: 30 mismatch samples trimmed at 27 C and swept -40..85 C
+    make record-spread  # recorded, outside CI: calmc on seeds 1 to N (N=200), sigma/mean with its 95%
+                      # interval, and the model's terms against the samples' blocks (OUT=, J=)
     make crossings    # recorded, outside CI: each block's short bench at the range's crossings
     make layout-png   # the drawn cells' pictures, from the built GDS (KLayout's Python module)
     make model-test   # the model's own arithmetic (pytest, no simulation; make test runs it first)
