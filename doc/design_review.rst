@@ -254,6 +254,13 @@ it found, traced:
   rows). The phase margin at ss with low passives, 48.0 degrees against 45: the larger C_PG of R2
   costs 6.5 degrees there (54.5 in the record of 488d161).
 
+Documents
+---------
+
+Datasheet figures of an earlier circuit
+  The datasheet and README quoted 10329db's circuit after the mirror, Chold, OTA and trim_dac had
+  changed. Both now quote the CI run of 1d188ac, while this table's figures remain 10329db's.
+
 Planted faults
 --------------
 

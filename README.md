@@ -47,36 +47,37 @@ check of the drawn cells (Magic's antennacheck; signoff's layout checks leave an
 ## Results
 
 The specification's rows, copied by tools/readme_table.py from spec/table.md that signoff wrote in the
-CI run of commit 10329db (`bash .ci/run` in a fresh clone with an empty HOME, 2026-12-25, 1225 s). The
-verdict of that run was SIGNOFF PASS for every configuration: signoff/sievetrimref.toml (42 of 42 spec
+CI run of commit 1d188ac (`bash .ci/run` in a fresh clone with an empty HOME, 2026-12-26, 1348 s). The
+verdict of that run was SIGNOFF PASS for every configuration: signoff/sievetrimref.toml (45 of 45 spec
 items, 3 of 3 planted faults caught) and each drawn cell's. Every bench ran on the extracted bgr_core,
 ota and trim_dac; signoff words a row 'on the schematic' while any cell of the run is still schematic
-(startup, cal_switches and out_filter are). doc/datasheet.md gives every row at every corner, the
-design reviews' own rows beside them, and the curves; signoff/pending, which listed only the datasheet
-at that run, is empty now. The CI run of 7f435f0 (1168 s, SIGNOFF PASS on every configuration)
-printed the same table.
+(startup, cal_switches and out_filter are). The ready row's worst, 123.97 us, is from a 200 us supply
+ramp; from a 1 us ramp READY rises 130.7 us after the supply reaches 1.62 V (datasheet, section 4). The
+spread rows' 30 samples give a 95% chi-square interval of 0.000902-0.001522 sigma/mean, below both
+bounds. doc/datasheet.md gives every row at every corner, the design reviews' own rows beside them, and
+the curves; signoff/pending was empty at that run.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Calibrated Vref mismatch spread at 27 C, typical (3 sigma at most 1.0% of the mean; schematic, logic in the loop) | at most 0.0033333 | 0.0016516 | sigma/mean | tt, sigma/mean of 30 samples | 0.0016516 | 0.0016516 | met on the schematic |
-| Box-method tempco, -40 to 85 C, code found at 27 C held (extracted core) | at most 60 | 22.97 | ppm/C | ff_hot | 20.07 | 22.97 | met on the schematic |
-| Line regulation, 1.62 to 1.98 V, at -40 and 85 C (schematic) | at most 4 | 0.38668 | mV/V | ss_cold temp=85 | 0.10452 | 0.38668 | met on the schematic |
-| PSRR at 1 MHz at the filtered output (extracted core) | at least 35 | 64.986 | dB | ff_hot | 64.986 | 76.688 | met on the schematic |
-| Phase margin of the trimmed OTA loop (extracted core) | at least 45 | 50.979 | deg | ff_hot | 50.979 | 56.487 | met on the schematic |
+| Calibrated Vref mismatch spread at 27 C, typical (3 sigma at most 1.0% of the mean; schematic, logic in the loop) | at most 0.0033333 | 0.0011321 | sigma/mean | tt, sigma/mean of 30 samples | 0.0011321 | 0.0011321 | met on the schematic |
+| Box-method tempco, -40 to 85 C, code found at 27 C held (extracted core) | at most 60 | 22.97 | ppm/C | ff_hot | 20.2 | 22.97 | met on the schematic |
+| Line regulation, 1.62 to 1.98 V, at -40 and 85 C (schematic) | at most 4 | 0.279 | mV/V | ss_cold temp=85 | 0.0034742 | 0.279 | met on the schematic |
+| PSRR at 1 MHz at the filtered output (extracted core) | at least 35 | 72.039 | dB | ff_hot | 72.039 | 80.404 | met on the schematic |
+| Phase margin of the trimmed OTA loop (extracted core) | at least 45 | 59.826 | deg | ff_hot | 59.826 | 67.385 | met on the schematic |
 | Supply at 1.62 V to ready high with Vref within 0.5% of final (whole circuit, schematic) | at most 150 | 123.97 | us | ff_hot | 121.62 | 123.97 | met on the schematic |
-| Analog supply current after calibration at 1.8 V, 27 C, typical (schematic) | at most 60 | 15.134 | uA | tt | 15.134 | 15.134 | met on the schematic |
-| Model against transistors on calibrated Vref from -40 to 85 C (largest difference) | at most 1.5 | 0.03705 | mV | ss_cold | 0.0332 | 0.03705 | met on the schematic |
+| Analog supply current after calibration at 1.8 V, 27 C, typical (schematic) | at most 60 | 15.364 | uA | tt | 15.364 | 15.364 | met on the schematic |
+| Model against transistors on calibrated Vref from -40 to 85 C (largest difference) | at most 1.5 | 0.04402 | mV | ss_cold | 0.03705 | 0.04402 | met on the schematic |
 | SAR logic: failures of its self-checking bench | at most 0 | 0 | failures | tt | 0 | 0 | met |
 | SAR logic: unknown outputs after reset in Icarus | at most 0 | 0 | outputs | tt | 0 | 0 | met |
 | SAR logic through the stock OpenROAD flow: violations after detailed routing | at most 0 | 0 | violations | tt | 0 | 0 | met |
 | SAR logic: worst setup slack at the slow and fast corners, 5% derate | at least 0 | 5.4277 | ns | tt | 5.4277 | 5.4277 | met |
 | SAR logic: worst hold slack at the slow and fast corners, 5% derate | at least 0 | 0.105 | ns | tt | 0.105 | 0.105 | met |
-| Calibrated Vref mismatch spread at 27 C, typical: stretch, 3 sigma at most 0.5% of the mean | at most 0.0016667 | 0.0016516 | sigma/mean | tt, sigma/mean of 30 samples | 0.0016516 | 0.0016516 | met on the schematic (stretch) |
-| Integrated output noise, 1 kHz to 1 MHz (.noise estimate): stretch | at most 30 | 19.727 | uVrms | ff_hot | 9.0146 | 19.727 | met on the schematic (stretch) |
-| OTA offset before trim, mean and 3 sigma (reported) | no limit | -1.4518 | mV | tt, 3sigma of 30 samples | -1.4518 | 1.6591 | measured on the schematic (stretch) |
-| OTA offset after trim, from the same samples, mean and 3 sigma (reported) | no limit | -0.071881 | mV | tt, 3sigma of 30 samples | -0.071881 | 0.2165 | measured on the schematic (stretch) |
-| Calibrated Vref at each corner: process-corner spread (reported, not bound) | no limit | 1.2267 | V | tt | 1.225 | 1.2267 | measured on the schematic (stretch) |
-| Mismatch yield that the model predicts against the 1.0% spread (reported) | no limit | 99.999 | % | tt | 99.999 | 100 | measured on the schematic (stretch) |
+| Calibrated Vref mismatch spread at 27 C, typical: stretch, 3 sigma at most 0.5% of the mean | at most 0.0016667 | 0.0011321 | sigma/mean | tt, sigma/mean of 30 samples | 0.0011321 | 0.0011321 | met on the schematic (stretch) |
+| Integrated output noise, 1 kHz to 1 MHz (.noise estimate): stretch | at most 30 | 19.435 | uVrms | ff_hot | 8.9076 | 19.435 | met on the schematic (stretch) |
+| OTA offset before trim, mean and 3 sigma (reported) | no limit | -1.3907 | mV | tt, 3sigma of 30 samples | -1.3907 | 1.4327 | measured on the schematic (stretch) |
+| OTA offset after trim, from the same samples, mean and 3 sigma (reported) | no limit | -0.17159 | mV | tt, 3sigma of 30 samples | -0.17159 | 0.13446 | measured on the schematic (stretch) |
+| Calibrated Vref at each corner: process-corner spread (reported, not bound) | no limit | 1.2268 | V | tt | 1.2231 | 1.2268 | measured on the schematic (stretch) |
+| Mismatch yield that the model predicts against the 1.0% spread (reported) | no limit | 100 | % | tt | 100 | 100 | measured on the schematic (stretch) |
 
 ## Set-up
 
