@@ -55,7 +55,9 @@ ota and trim_dac; signoff words a row 'on the schematic' while any cell of the r
 ramp; from a 1 us ramp READY rises 130.7 us after the supply reaches 1.62 V (datasheet, section 4). The
 spread rows' 30 samples give a 95% chi-square interval of 0.000902-0.001522 sigma/mean, below both
 bounds. doc/datasheet.md gives every row at every corner, the design reviews' own rows beside them, and
-the curves; signoff/pending was empty at that run.
+the curves. signoff/pending was empty at that run. It now lists one figure of that run that no row
+judges: at ss_cold with the supply at 1.98 V and up in 1 us, VDDA - PG still moves 1.47 mV over the
+5 us before HOLD, against the 1 mV of the settle rows.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|

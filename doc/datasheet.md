@@ -314,9 +314,12 @@ mV (sigma) of calmc's.
 - Supply ramps: tested from 1 us to 5 ms, the slow ramps at -40 and 85 C (rows t_ready_fast_ramp,
   slow_ramp_*). The first settle of 60 cycles covers the rest of a 200 us ramp after the power-on
   reset; on a slower ramp the OTA's ramp mirror keeps the loop trimmed to within 0.77 LSB once the
-  supply is flat, and READY may rise
-  before the supply enters its range (t_ready then counts as zero). A supply step during calibration
-  mis-trims: recalibrate by pulsing RST_N.
+  supply is flat, and READY may rise before the supply enters its range (t_ready then counts as
+  zero). At ss_cold with the supply at 1.98 V and up in 1 us, the mirror's drive VDDA - PG still moves
+  1.47 mV over the 5 us before HOLD rises, against the design's own 1 mV; no row judges that case yet
+  (signoff/pending), while its rows of time to READY, VREF's error with READY high and the release
+  kick are met (second table, R15). A supply step during calibration mis-trims: recalibrate by
+  pulsing RST_N.
 - Load: VREF is the output of a 12-23 MOhm resistor into 27 pF; it drives gate loads only (2 pF
   assumed in every bench). A DC load of 1 nA moves VREF by about 16 mV: buffer VREF for any resistive
   load. The bypass closes during calibration, so VREF follows VREF_CORE then; READY says when VREF is
@@ -327,12 +330,14 @@ mV (sigma) of calmc's.
 ## 9. Status
 
 Signed off: the CI run of 1d188ac ended SIGNOFF PASS on every configuration, and signoff/pending, which
-lists what is not met or not built, was empty. Not yet built (later work): the layout of startup,
-cal_switches, out_filter and the top level (their wire loads are estimates in
-spice/sievetrimref_analog.spice), the SAR placed beside the analog cells, the sub-1 V output variant.
-Recorded sweeps outside CI: doc/records/crossings.md (each block's short bench at the crossings of the
-operating range, made at 7d0691e on this circuit; the closest figures there are the phase margin at ss
-with low passives, 57.4 degrees against the design's own floor of 55, and the release kick at ff, 85 C
-with high passives and code 63, 4.72 mV against 5) and doc/records/r6_tempco_mismatch.md (30 trimmed
-samples swept over temperature, worst 33.9 ppm/C against 60; made at 488d161, on the earlier mirror
-of a quarter of today's gate area, before Chold, the OTA's Cc and trim_dac's centring unit changed).
+lists what is not met or not built, was empty. It now lists one figure of that run that no row judges,
+the drift before HOLD at ss_cold with the supply at 1.98 V and up in 1 us (section 8). Not yet built
+(later work): the layout of startup, cal_switches, out_filter and the top level (their wire loads are
+estimates in spice/sievetrimref_analog.spice), the SAR placed beside the analog cells, the sub-1 V
+output variant. Recorded sweeps outside CI: doc/records/crossings.md (each block's short bench at the
+crossings of the operating range, made at 7d0691e on this circuit; the closest figures there are the
+phase margin at ss with low passives, 57.4 degrees against the design's own floor of 55, and the release
+kick at ff, 85 C with high passives and code 63, 4.72 mV against 5) and
+doc/records/r6_tempco_mismatch.md (30 trimmed samples swept over temperature, worst 33.9 ppm/C against
+60; made at 488d161, on the earlier mirror of a quarter of today's gate area, before Chold, the OTA's Cc
+and trim_dac's centring unit changed).
