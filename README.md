@@ -52,12 +52,11 @@ verdict of that run was SIGNOFF PASS for every configuration: signoff/sievetrimr
 items, 3 of 3 planted faults caught) and each drawn cell's. Every bench ran on the extracted bgr_core,
 ota and trim_dac; signoff words a row 'on the schematic' while any cell of the run is still schematic
 (startup, cal_switches and out_filter are). The ready row's worst, 123.97 us, is from a 200 us supply
-ramp; from a 1 us ramp READY rises 130.7 us after the supply reaches 1.62 V (datasheet, section 4). The
+ramp; a 1 us ramp takes longer (datasheet, section 4). The
 spread rows' 30 samples give a 95% chi-square interval of 0.000902-0.001522 sigma/mean, below both
 bounds. doc/datasheet.md gives every row at every corner, the design reviews' own rows beside them, and
-the curves. signoff/pending was empty at that run. It now lists one figure of that run that no row
-judges: at ss_cold with the supply at 1.98 V and up in 1 us, VDDA - PG still moves 1.47 mV over the
-5 us before HOLD, against the 1 mV of the settle rows.
+the curves. signoff/pending was empty at that run; it now lists one figure of that run that no row
+judges (datasheet, section 8).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
