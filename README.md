@@ -41,7 +41,7 @@ simulations and holds against the transistors. doc/datasheet.md is the datasheet
 doc/plots/; doc/design_review.rst lists the design reviews' findings and the run that shows each,
 doc/failures.md the design failures met on the way, and doc/records/ the recorded sweeps (the
 crossings of the operating range, review R6, and the calibrated spread on 200 mismatch samples before
-and after this design's mirror and centring, review R27). `make antenna` is the project's own antenna
+and after this design's mirror and centring). `make antenna` is the project's own antenna
 check of the drawn cells (Magic's antennacheck; signoff's layout checks leave antennas out).
 
 ## Results
